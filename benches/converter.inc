@@ -1,0 +1,37 @@
+* whole-converter fixture: electrode, inductor, output capacitor and supplies
+* included by the main, net, zcs and eff benches
+
+.include cells/mainboost.sp
+
+* electrode behind its resistance, C_IN precharged to VEP/2
+vep ep 0 {vep}
+relec ep VIN {relec}
+cin VIN 0 1u ic={vep/2}
+
+* inductor with its series resistance
+lind VIN lr {lind} ic=0
+rind lr LX {resr}
+
+* pad and board on LX, and the substrate PNP under P0's drain that the MOS model leaves out
+clx LX 0 5p
+xpnp 0 VOUT LX pnpMPA a=600p p=100u
+
+* C_DD precharged to the corner supply
+cdd VOUT 0 200n ic={vdd}
+
+* 12.8 Hz clock through a real edge, first rising edge at 1 ms
+vclk clk0 0 pulse(0 {vdd} {1m} 10n 10n {0.5/fclk} {1/fclk})
+rclk clk0 CLK 1k
+
+* t1 trim code through 10 kohm each
+vt0 t0 0 {vdd*(floor(tcode/1)-2*floor(tcode/2))}
+vt1 t1 0 {vdd*(floor(tcode/2)-2*floor(tcode/4))}
+vt2 t2 0 {vdd*(floor(tcode/4)-2*floor(tcode/8))}
+vt3 t3 0 {vdd*(floor(tcode/8)-2*floor(tcode/16))}
+rt0 t0 T1_0 10k
+rt1 t1 T1_1 10k
+rt2 t2 T1_2 10k
+rt3 t3 T1_3 10k
+
+* SEARCH through a real edge
+rsearch search0 SEARCH 1k

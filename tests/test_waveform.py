@@ -1,0 +1,132 @@
+import math
+import os
+import sys
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+
+import measure  # noqa: E402
+import waveform as wf  # noqa: E402
+
+
+def case(name):
+    return os.path.join(HERE, "cases", name)
+
+
+def pulse_cycle(t0, peak, t_off, i_off, vout=0.9):
+    """One synthetic converter cycle: N0 ramps the current for 2 us, P0 conducts until t_off."""
+    time = t0 + np.array([0, 1e-7, 2.1e-6, 2.101e-6, t_off, t_off + 1e-9, 5e-6, 0.07])
+    current = np.array([0, 0, peak, peak, i_off, i_off, 0, 0])
+    gate = vout + np.array([0.9, 0.9, 0.9, -0.9, -0.9, 0.9, 0.9, 0.9])
+    return time, current, gate
+
+
+class ReadTest(unittest.TestCase):
+    def test_good_file(self):
+        columns = wf.read_wrdata(case("good.dat"), ["time", "v(vout)"])
+        self.assertEqual(list(columns["v(vout)"]), [0.9, 0.9, 0.91, 0.91])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(wf.WaveformError):
+            wf.read_wrdata(case("no_such_file.dat"))
+
+    def test_garbled_fails(self):
+        for name in ("garbled.dat", "short_row.dat", "backwards.dat", "empty.dat"):
+            with self.subTest(name=name), self.assertRaises(wf.WaveformError):
+                wf.read_wrdata(case(name))
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(wf.WaveformError):
+            wf.read_wrdata(case("good.dat"), ["v(lx)"])
+
+
+class CrossingTest(unittest.TestCase):
+    def test_sine_edges(self):
+        time = np.linspace(0, 2e-3, 20001)
+        value = np.sin(2 * math.pi * 1e3 * time)
+        rising = wf.crossings(time, value, 0.5)
+        falling = wf.crossings(time, value, 0.5, rising=False)
+        self.assertAlmostEqual(rising[0], 1 / 12 * 1e-3, delta=1e-8)
+        self.assertAlmostEqual(falling[0], 5 / 12 * 1e-3, delta=1e-8)
+        self.assertEqual(len(rising), 2)
+
+
+class EfficiencyTest(unittest.TestCase):
+    def test_known_ratio(self):
+        # 40 nA from an 80 mV electrode at 40 mV for 1 s gives 1.6 nJ; C_DD takes 0.8 nJ
+        time = np.linspace(0, 1, 1001)
+        vout0 = 0.9
+        vout1 = math.sqrt(vout0 ** 2 + 2 * 0.8e-9 / 200e-9)
+        columns = {"time": time, "v(vin)": np.full_like(time, 0.04),
+                   "v(vout)": np.linspace(vout0, vout1, time.size)}
+        out, into, eff = wf.efficiency(columns, 0, 1, 0.08, 1e6, 200e-9)
+        self.assertAlmostEqual(into, 1.6e-9, delta=1e-13)
+        self.assertAlmostEqual(eff, 0.5, delta=1e-6)
+
+    def test_falling_output_is_negative(self):
+        time = np.linspace(0, 1, 11)
+        columns = {"time": time, "v(vin)": np.full_like(time, 0.04),
+                   "v(vout)": np.linspace(0.9, 0.899, time.size)}
+        self.assertLess(wf.efficiency(columns, 0, 1, 0.08, 1e6, 200e-9)[2], 0)
+
+    def test_no_input_fails(self):
+        time = np.linspace(0, 1, 11)
+        columns = {"time": time, "v(vin)": np.full_like(time, 0.08), "v(vout)": np.full_like(time, 0.9)}
+        with self.assertRaises(wf.WaveformError):
+            wf.efficiency(columns, 0, 1, 0.08, 1e6, 200e-9)
+
+
+class TurnoffTest(unittest.TestCase):
+    def columns(self, cycles):
+        parts = [pulse_cycle(*cycle) for cycle in cycles]
+        time = np.concatenate([p[0] for p in parts])
+        return {"time": time, "i(lind)": np.concatenate([p[1] for p in parts]),
+                "v(xdut.xhigh.g)": np.concatenate([p[2] for p in parts]),
+                "v(vout)": np.full_like(time, 0.9)}
+
+    def test_known_current(self):
+        columns = self.columns([(0, 2e-3, 2.3e-6, 3e-4)])
+        peak, current, instant = wf.turnoff(columns, 0, 0.07)
+        self.assertAlmostEqual(peak, 2e-3)
+        self.assertAlmostEqual(current, 3e-4, delta=1e-6)
+        # the gate crosses VOUT - 0.45 V a quarter of the way up its 1 ns edge
+        self.assertAlmostEqual(instant, 2.3e-6 + 0.25e-9, delta=1e-11)
+
+    def test_reversed_current_keeps_its_sign(self):
+        columns = self.columns([(0, 2e-3, 2.3e-6, -3e-4)])
+        self.assertLess(wf.turnoff(columns, 0, 0.07)[1], 0)
+
+    def test_no_pulse(self):
+        time = np.linspace(0, 1e-5, 11)
+        columns = {"time": time, "i(lind)": np.zeros_like(time),
+                   "v(xdut.xhigh.g)": np.full_like(time, 1.8), "v(vout)": np.full_like(time, 0.9)}
+        self.assertIsNone(wf.turnoff(columns, 0, 1e-5))
+
+    def test_worst_in_both_orders(self):
+        for order in ((1e-4, -5e-4), (-5e-4, 1e-4)):
+            with self.subTest(order=order):
+                columns = self.columns([(0, 2e-3, 2.3e-6, order[0]), (0.08, 2e-3, 2.3e-6, order[1])])
+                windows = [(0, 0.08), (0.08, 0.16)]
+                rows = [{"pulse": wf.turnoff(columns, a, b), "start": a} for a, b in windows]
+                self.assertAlmostEqual(measure.worst_ratio(rows), 0.25, delta=1e-3)
+
+
+class CodeTest(unittest.TestCase):
+    def test_bit_changes(self):
+        self.assertEqual(wf.bit_changes([5, 5, 5]), 0)
+        self.assertEqual(wf.bit_changes([0, 63]), 6)
+        self.assertEqual(wf.bit_changes([63, 62, 63]), 2)
+
+    def test_code_from_bits(self):
+        time = np.array([0.0, 1.0])
+        columns = {"time": time}
+        for bit in range(6):
+            columns[f"v(xdut.c_{bit})"] = np.full(2, 0.9 if bit in (0, 3) else 0.0)
+        self.assertEqual(wf.code(columns, 0.5, 0.9), 9)
+
+
+if __name__ == "__main__":
+    unittest.main()
