@@ -19,8 +19,8 @@ xpnp 0 VOUT LX pnpMPA a=600p p=100u
 * C_DD precharged to the corner supply
 cdd VOUT 0 200n ic={vdd}
 
-* 12.8 Hz clock through a real edge, first rising edge at 1 ms
-vclk clk0 0 pulse(0 {vdd} {1m} 10n 10n {0.5/fclk} {1/fclk})
+* 12.8 Hz clock through a real edge, first rising edge at tfirst
+vclk clk0 0 pulse(0 {vdd} {tfirst} 10n 10n {0.5/fclk} {1/fclk})
 rclk clk0 CLK 1k
 
 * t1 trim code through 10 kohm each

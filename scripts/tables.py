@@ -44,7 +44,8 @@ P0_SOURCE = 1.1
 P0_DRAIN = 0.04
 P0_GATES = (1.1, 2.2)
 
-# Published check points at ff, 100 um wide, VGS = 0, VDS = 40 mV (device, L, temperature, current)
+# Known ff leakage at 100 um wide, VGS = 0 and VDS = 40 mV (device, L, temperature, current).
+# A wrong model file, corner or scale moves these by far more than the tolerance.
 CHECKS = (
     ("sg13_lv_nmos", 0.13, 27, 6.6e-9),
     ("sg13_lv_nmos", 0.13, 60, 25.5e-9),
@@ -74,18 +75,19 @@ def spiceinit(pdk):
 
 
 def tag(device, kind, index):
-    return f"{device.split('_')[1][0]}{device.split('_')[2][0]}{kind}{index}"
+    _, voltage, polarity = device.split("_", 2)
+    return f"{voltage[0]}{polarity[0]}{kind}{index}"
 
 
 def sweep_devices():
-    """Devices on the swept gate and drain, as (device, length, tag, group)."""
+    """Devices on the swept gate and drain, as (device, length, tag)."""
     devices = []
     for device, (_, lmin, _) in DEVICES.items():
         for index, length in enumerate(gmid_lengths(lmin)):
-            devices.append((device, length, tag(device, "g", index), "gmid"))
+            devices.append((device, length, tag(device, "g", index)))
     for device, lengths in N0_LENGTHS.items():
         for index, length in enumerate(lengths):
-            devices.append((device, length, tag(device, "n", index), "n0"))
+            devices.append((device, length, tag(device, "n", index)))
     return devices
 
 
@@ -108,7 +110,7 @@ def deck(pdk, corner, temps):
     ]
 
     currents = []
-    for device, length, name, _ in sweep_devices():
+    for device, length, name in sweep_devices():
         polarity = DEVICES[device][0]
         gate, drain = ("gn", "dn") if polarity > 0 else ("gp", "dp")
         lines.append(f"v{name} {drain} d{name} 0")
@@ -134,7 +136,7 @@ def deck(pdk, corner, temps):
     for temp in temps:
         lines += [
             f"set temp={temp}",
-            f"alter vgn dc=0",
+            "alter vgn dc=0",
             f"alter vdn dc={VDS_GMID}",
             f"dc vgn 0 {VGS_TOP} {STEP_FINE}",
             f"wrdata gmid_{temp}.txt " + " ".join(currents),
@@ -162,7 +164,10 @@ def read_sweep(path, points):
         if len(row) != len(names):
             raise TableError(f"{path.name} has a short row")
         for name, text in zip(names, row):
-            value = float(text)
+            try:
+                value = float(text)
+            except ValueError:
+                value = math.nan
             if not math.isfinite(value):
                 raise TableError(f"{path.name} holds {text} in {name}")
             columns[name].append(value)
@@ -222,12 +227,13 @@ def gmid_rows(device, data):
             fine, ron, _ = data[corner][temp]
             for index, length in enumerate(gmid_lengths(lmin)):
                 name = tag(device, "g", index)
-                current = [drain_current(fine, name, polarity, i) for i in range(len(fine["v-sweep"]))]
+                sweep = fine["v-sweep"]
+                current = [drain_current(fine, name, polarity, point) for point in range(len(sweep))]
                 for step in range(round(vgs_max / STEP_TABLE) + 1):
                     vgs = round(step * STEP_TABLE, 3)
                     i = at(fine, "v-sweep", vgs)
                     low, high = max(i - 1, 0), min(i + 1, len(current) - 1)
-                    gm = (current[high] - current[low]) / (fine["v-sweep"][high] - fine["v-sweep"][low])
+                    gm = (current[high] - current[low]) / (sweep[high] - sweep[low])
                     if current[i] <= 0:
                         raise TableError(f"{device} L {length} at {corner} {temp} C draws no current at {vgs} V")
                     ron_current = drain_current(ron, name, polarity, at(ron, "v-sweep", vgs))
@@ -282,16 +288,16 @@ def p0_rows(data):
             leak = data[corner][temp][2]
             for index, length in enumerate(P0_LENGTHS):
                 row = [corner, temp, length]
-                supply = []
+                drains = []
                 for gate_index in range(len(P0_GATES)):
                     name = f"p{index}g{gate_index}"
                     drain = leak[f"i(vd{name})"][0] / WIDTH
                     well = leak[f"i(vb{name})"][0] / WIDTH
                     row += [f"{drain:.4g}", f"{well:.4g}"]
-                    supply.append(drain)
-                if supply[0] <= 0:
+                    drains.append(drain)
+                if drains[0] <= 0:
                     raise TableError(f"P0 L {length} at {corner} {temp} C has no off current")
-                row.append(f"{supply[1] / supply[0]:.4g}")
+                row.append(f"{drains[1] / drains[0]:.4g}")
                 rows.append(tuple(row))
     return rows
 
@@ -328,14 +334,14 @@ def main():
                 jobs = [pool.submit(run_corner, pathlib.Path(folder), pdk, corner) for corner in CORNERS]
                 data = dict(job.result() for job in jobs)
         check(data)
-        tables = {
-            f"gmid_{device}.csv": gmid_rows(device, data) for device in DEVICES
-        }
+        tables = {f"gmid_{device}.csv": gmid_rows(device, data) for device in DEVICES}
         leak = leak_rows(data)
         n0 = n0_rows(data)
         p0 = p0_rows(data)
     except TableError as error:
         fail(str(error))
+    except KeyError as error:
+        fail(f"no vector {error} in the ngspice output")
     except subprocess.TimeoutExpired:
         fail("ngspice timed out")
     except FileNotFoundError as error:

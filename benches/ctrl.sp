@@ -1,0 +1,26 @@
+mainboost ctrl: power from VCTL over one held cycle
+.param tcode=8 tfirst=1m
+.include benches/converter.inc
+
+* hold mode throughout; VPUMP starts near its settled value and has three cycles to settle
+vctl VCTL 0 pwl(0 0 10u {vdd})
+vsearch search0 0 0
+xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP mainboost
+.ic v(VPUMP)={1.9*vdd}
+.csparam tstop={tfirst+4/fclk-0.2m}
+.csparam from={tfirst+3/fclk-0.5m}
+.csparam period={1/fclk}
+
+.control
+set num_threads=1
+set numdgt=12
+option method=gear reltol=1e-4 klu
+save v(VCTL) i(vctl) v(VPUMP)
+tran 10u $&tstop 0 1m uic
+let to = from + period
+meas tran q_ctl integ i(vctl) from=$&from to=$&to
+meas tran vpump_v find v(VPUMP) at=$&from
+let p_ctl_nw = -1e9*q_ctl*v(VCTL)[length(v(VCTL))-1]/period
+print p_ctl_nw vpump_v
+.endc
+.end
