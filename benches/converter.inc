@@ -35,3 +35,9 @@ rt3 t3 T1_3 10k
 
 * SEARCH through a real edge
 rsearch search0 SEARCH 1k
+
+* time-step aid, connected to nothing else: 1 ns breakpoints for 400 ns after SEARCH rises.
+* The search logic's twelve identical flip-flops resolve together while VDDL passes 0.27 V,
+* and the solver stalls there with larger steps.
+vstep step 0 pulse(0 1m {tsearch} 1n 1n 1n 4n 100)
+rstep step 0 1meg

@@ -1,5 +1,5 @@
 mainboost ctrl: power from VCTL over one held cycle
-.param tcode=8 tfirst=1m
+.param tcode=8 tfirst=1m tsearch=0.5m
 .include benches/converter.inc
 
 * hold mode throughout; VPUMP starts near its settled value and has three cycles to settle

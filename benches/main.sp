@@ -1,5 +1,5 @@
 mainboost main: 20 cycles from cold, search for the first 10, then hold
-.param tcode=8 tfirst=1m
+.param tcode=8 tfirst=1m tsearch=0.5m
 .include benches/converter.inc
 
 * control supply ramps up with every node at 0 V and VPUMP at 0 V
@@ -7,7 +7,7 @@ vctl VCTL 0 pwl(0 0 10u {vdd})
 xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP mainboost
 
 * SEARCH high from 0.5 ms to the middle of cycle 10
-vsearch search0 0 pwl(0 0 0.5m 0 {0.5m+10n} {vdd} {tfirst+9.5/fclk} {vdd} {tfirst+9.5/fclk+10n} 0)
+vsearch search0 0 pwl(0 0 {tsearch} 0 {tsearch+10n} {vdd} {tfirst+9.5/fclk} {vdd} {tfirst+9.5/fclk+10n} 0)
 .csparam tstop={tfirst+20/fclk-0.2m}
 
 .control

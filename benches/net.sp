@@ -1,10 +1,10 @@
 mainboost net: the control powered from C_DD, 20 cycles from cold
-.param tcode=8 tfirst=1m
+.param tcode=8 tfirst=1m tsearch=0.5m
 .include benches/converter.inc
 
 * VCTL is VOUT itself, as in the product; VPUMP starts at 0 V
 xdut LX VIN VOUT VOUT 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP mainboost
-vsearch search0 0 pwl(0 0 0.5m 0 {0.5m+10n} {vdd} {tfirst+9.5/fclk} {vdd} {tfirst+9.5/fclk+10n} 0)
+vsearch search0 0 pwl(0 0 {tsearch} 0 {tsearch+10n} {vdd} {tfirst+9.5/fclk} {vdd} {tfirst+9.5/fclk+10n} 0)
 .csparam tstop={tfirst+20/fclk-0.2m}
 
 .control

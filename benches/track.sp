@@ -1,12 +1,12 @@
 mainboost track: search at 0.9 V, then hold at 0.8 V and at 1.1 V with VCTL tied to VOUT
-.param tcode=8 tfirst=1m
+.param tcode=8 tfirst=1m tsearch=0.5m
 .include benches/converter.inc
 
 * VOUT from a supply through 1 ohm: 0.9 V for the search, 0.8 V from cycle 11, 1.1 V from cycle 14
 vsupply vs 0 pwl(0 0.9 {tfirst+10.5/fclk} 0.9 {tfirst+10.6/fclk} 0.8 {tfirst+13.5/fclk} 0.8 {tfirst+13.6/fclk} 1.1)
 rsupply vs VOUT 1
 xdut LX VIN VOUT VOUT 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP mainboost
-vsearch search0 0 pwl(0 0 0.5m 0 {0.5m+10n} 0.9 {tfirst+9.5/fclk} 0.9 {tfirst+9.5/fclk+10n} 0)
+vsearch search0 0 pwl(0 0 {tsearch} 0 {tsearch+10n} 0.9 {tfirst+9.5/fclk} 0.9 {tfirst+9.5/fclk+10n} 0)
 .ic v(VPUMP)=1.7
 .csparam tstop={tfirst+17/fclk-0.2m}
 

@@ -66,7 +66,7 @@ end
 RUN = """
 vctl VCTL 0 {vdd}
 xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP mainboost
-vsearch search0 0 pwl(0 0 0.5m 0 {0.5m+10n} {vdd} {tfirst+(searching-0.5)/fclk} {vdd} {tfirst+(searching-0.5)/fclk+10n} 0)
+vsearch search0 0 pwl(0 0 {tsearch} 0 {tsearch+10n} {vdd} {tfirst+(searching-0.5)/fclk} {vdd} {tfirst+(searching-0.5)/fclk+10n} 0)
 .ic v(VPUMP)={1.9*vdd}
 .csparam tstop={tfirst+(searching+held)/fclk-0.2m}
 .control
@@ -121,13 +121,13 @@ def n0_losses(columns, rows):
 def main():
     try:
         conditions = {name: measure.condition(name) for name in ("vdd", "vep", "relec", "lind", "resr", "fclk")}
-        conditions.update(tfirst=2e-6, tcode=0)
+        conditions.update(tfirst=2e-6, tcode=0, tsearch=1.0)
         half = conditions["vdd"] / 2
         text = simulate("trim", deck("mainboost eff: t1 trim", conditions, TRIM.replace("$&half", f"{half:.4g}")))
         widths = trim_widths(text)
         code = nearest_code(widths, conditions)
 
-        conditions.update(tfirst=1e-3, tcode=code, searching=SEARCH_CYCLES, held=HELD_CYCLES)
+        conditions.update(tfirst=1e-3, tsearch=0.5e-3, tcode=code, searching=SEARCH_CYCLES, held=HELD_CYCLES)
         simulate("eff", deck("mainboost eff: search, hold and efficiency", conditions, RUN))
         directory = os.environ["SIGNOFF_DIR"]
         columns = wf.read_wrdata(os.path.join(directory, "eff.dat"), measure.WAVES + ["v(xdut.ph1)"])
