@@ -6,7 +6,8 @@
 * electrode behind its resistance, C_IN precharged to VEP/2
 vep ep 0 {vep}
 relec ep VIN {relec}
-cin VIN 0 1u ic={vep/2}
+cin vin_c 0 1u ic={vep/2}
+rcin VIN vin_c 20m
 
 * inductor with its series resistance
 lind VIN lr {lind} ic=0
@@ -17,7 +18,10 @@ clx LX 0 5p
 xpnp 0 VOUT LX pnpMPA a=600p p=100u
 
 * C_DD precharged to the corner supply
-cdd VOUT 0 200n ic={vdd}
+* Both board capacitors carry an ESR of 20 mohm. Without it the solver cannot recover from a
+* sub-ps time step, where 1 uF / dt swamps every other conductance in the matrix.
+cdd vout_c 0 200n ic={vdd}
+rcdd VOUT vout_c 20m
 
 * 12.8 Hz clock through a real edge, first rising edge at tfirst
 vclk clk0 0 pulse(0 {vdd} {tfirst} 10n 10n {0.5/fclk} {1/fclk})

@@ -5,7 +5,8 @@ mainboost search: power-on reset, t2 search on transistors, latch hold and idle 
 .include cells/mb_header.sp
 
 * The clock is a 10 us stand-in while the logic runs and 12.8 Hz for the idle figure.
-.param tfast=10u tslow={1/12.8} tidle=1m boundary=23
+.param tfast=10u tslow={1/12.8} tidle=998u boundary=23
+.func bit(x) {0.5*(1 + tanh((x - vdd/2)/0.02))}
 .csparam half={vdd/2}
 .csparam vdd={vdd}
 .csparam tslow={tslow}
@@ -30,14 +31,16 @@ rsearch search0 SEARCH 1k
 
 * Comparator stand-in. READY pulses 2 us after each rising clock edge while LEN is high,
 * as the comparator is only enabled then. UP is high while the latched code is below the
-* boundary, and its RC of 300 ns holds it steady until READY has fallen.
+* boundary. It follows the code through a 100 ns line, so UP holds until READY has fallen
+* and still switches with the edges of C.
 vpulse pulse 0 pulse(0 {vdd} 102u 2n 2n 20n {tfast})
-bready ready0 0 v = v(LEN) > {vdd/2} ? v(pulse) : 0
+bready ready0 0 v = v(pulse)*0.5*(1 + tanh((v(LEN) - {vdd/2})/0.02))
 rready ready0 READY 1k
-bup up0 0 v = ((v(C_0) > {vdd/2} ? 1 : 0) + (v(C_1) > {vdd/2} ? 2 : 0) + (v(C_2) > {vdd/2} ? 4 : 0)
-+ + (v(C_3) > {vdd/2} ? 8 : 0) + (v(C_4) > {vdd/2} ? 16 : 0) + (v(C_5) > {vdd/2} ? 32 : 0)) < {boundary} ? {vdd} : 0
-rup up0 UP 300k
-cup UP 0 1p
+bcode code 0 v = bit(v(C_0)) + 2*bit(v(C_1)) + 4*bit(v(C_2)) + 8*bit(v(C_3)) + 16*bit(v(C_4)) + 32*bit(v(C_5))
+bup up0 0 v = {vdd}*(1 - tanh((v(code) - {boundary} + 0.5)/0.05))
+rup up0 up1 50
+tup up1 0 UP 0 z0=50 td=100n
+rload UP 0 50
 
 xhead SEARCH CLK VCTL VDDL RSTN LEN PORN 0 mb_header
 xsearch READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL 0 mb_search
@@ -67,7 +70,7 @@ cw12 SEARCH 0 10f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 abstol=1e-15
+option method=gear maxord=1 reltol=1e-4
 save v(C_0) v(C_1) v(C_2) v(C_3) v(C_4) v(C_5) v(LEN) v(PORN) v(VDDL) v(VCTL) i(vctl)
 tran 100n $&tstop 0 20u uic
 

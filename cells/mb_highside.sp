@@ -8,9 +8,9 @@ xp0 LX G VOUT VOUT sg13_hv_pmos w=1000u l=0.4u ng=100 m=3
 * VMAX = max(VPUMP, VOUT), wells on VMAX
 * VOUT feeds VMAX at cold start, so P0's gate never sits below its source while VPUMP is down
 xsa VMAX VOUT VPUMP VMAX sg13_hv_pmos w=40u l=0.4u ng=4
-xsb VMAX VPUMP VOUT VMAX sg13_hv_pmos w=10u l=0.4u ng=1
-* local store for the turn-off charge, recharged through xsa within some 10 ns
-xcm VMAX VSS cap_cmim w=60u l=60u m=3
+xsb VMAX VPUMP VOUT VMAX sg13_hv_pmos w=40u l=0.4u ng=4
+* local store for the turn-off charge: 32 pF against P0's 3 pC keeps the gate within 0.1 V of VMAX
+xcm VMAX VSS cap_cmim w=60u l=60u m=6
 
 * arm buffer, VMAX domain
 xa1n a1b PH2H VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1

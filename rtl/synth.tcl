@@ -1,4 +1,4 @@
-# Maps zcs_search to the sg13g2 standard cells; run from the repository root
+# Maps zcs_search onto the sg13g2 standard cells (run from the repository root)
 yosys -import
 
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib

@@ -1,0 +1,144 @@
+* mb_t1gen: trimmed t1 delay, ratiometric to VCTL
+.subckt mb_t1gen GO DONE T1_0 T1_1 T1_2 T1_3 VCTL VSS
+
+* trim bit inverters
+xti0n TB0 T1_0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xti0p TB0 T1_0 VCTL VCTL sg13_hv_pmos w=0.5u l=0.45u
+xti1n TB1 T1_1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xti1p TB1 T1_1 VCTL VCTL sg13_hv_pmos w=0.5u l=0.45u
+xti2n TB2 T1_2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xti2p TB2 T1_2 VCTL VCTL sg13_hv_pmos w=0.5u l=0.45u
+xti3n TB3 T1_3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xti3p TB3 T1_3 VCTL VCTL sg13_hv_pmos w=0.5u l=0.45u
+
+* GO input buffer
+xgi1n GOB GO VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xgi1p GOB GO VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xgi2n GOI GOB VSS VSS sg13_hv_nmos w=1u l=0.45u
+xgi2p GOI GOB VCTL VCTL sg13_hv_pmos w=2u l=0.45u
+
+* arming latch, set once the comparator has settled below the threshold
+xt2n TRIP2B TRIP2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xt2p TRIP2B TRIP2 VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xt2sn TRIP2S TRIP2B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xt2sp TRIP2S TRIP2B VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xt1an T1A TRIP1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xt1ap T1A TRIP1 VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xt1sn T1S T1A VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xt1sp T1S T1A VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xa1n1 ARMB GOI a1 VSS sg13_hv_nmos w=1u l=0.45u
+xa1n2 a1 T1S a2 VSS sg13_hv_nmos w=1u l=0.45u
+xa1n3 a2 TRIP2B VSS VSS sg13_hv_nmos w=1u l=0.45u
+xa1n4 a1 ARM VSS VSS sg13_hv_nmos w=1u l=0.45u
+xa1p1 ARMB GOI VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xa1p2 ARMB ARM a1p VCTL sg13_hv_pmos w=1u l=0.45u
+xa1p3 a1p T1S VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xa1p4 a1p TRIP2B VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xarn ARM ARMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xarp ARM ARMB VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+
+* run latch, DONE = GO and ((TRIP2 and ARM) or DONE)
+xl1n1 DONEB GOI l1 VSS sg13_hv_nmos w=1u l=0.45u
+xl1n2 l1 TRIP2S l2 VSS sg13_hv_nmos w=1u l=0.45u
+xl1n3 l2 ARM VSS VSS sg13_hv_nmos w=1u l=0.45u
+xl1n4 l1 DONE VSS VSS sg13_hv_nmos w=1u l=0.45u
+xl1p1 DONEB GOI VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xl1p2 DONEB DONE l1p VCTL sg13_hv_pmos w=1u l=0.45u
+xl1p3 l1p TRIP2S VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xl1p4 l1p ARM VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xdon DONE DONEB VSS VSS sg13_hv_nmos w=1u l=0.45u
+xdop DONE DONEB VCTL VCTL sg13_hv_pmos w=2u l=0.45u
+
+* enable, taken from DONE so that the comparator is reset only after the latch has closed
+xdbn DB2 DONE VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xdbp DB2 DONE VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xl3n1 ENB GOI l3 VSS sg13_hv_nmos w=2u l=0.45u
+xl3n2 l3 DB2 VSS VSS sg13_hv_nmos w=2u l=0.45u
+xl3p1 ENB GOI VCTL VCTL sg13_hv_pmos w=0.5u l=0.45u
+xl3p2 ENB DB2 VCTL VCTL sg13_hv_pmos w=0.5u l=0.45u
+
+* header
+xhead VR ENB VCTL VCTL sg13_hv_pmos w=5u l=0.45u ng=2
+
+* ramp resistor, trim segments at the VR end
+xre VR r1 VSS rhigh w=0.5u l=12.21u
+xra r1 r2 VSS rhigh w=0.5u l=45.86u
+xrb r2 r3 VSS rhigh w=0.5u l=97.63u
+xrm r3 r4 VSS rhigh w=0.5u l=299.07u
+xrp r4 RAMP VSS rppd w=0.5u l=377.60u
+xsw0 VR TB0 r1 VCTL sg13_hv_pmos w=5u l=0.45u ng=2
+xsw1 VR TB1 r1 VCTL sg13_hv_pmos w=5u l=0.45u ng=2
+xswa r1 TB0 r2 VCTL sg13_hv_pmos w=5u l=0.45u ng=2
+xswb r2 TB1 r3 VCTL sg13_hv_pmos w=5u l=0.45u ng=2
+
+* ramp capacitors
+xcm RAMP VSS cap_cmim w=24.24u l=24.24u
+xcx RAMP bx cap_cmim w=19.70u l=19.70u
+xcy RAMP by cap_cmim w=31.84u l=31.84u
+xcz RAMP bz cap_cmim w=24.80u l=24.80u
+xswx bx TB2 VSS VSS sg13_hv_nmos w=2u l=0.45u
+xswy by TB3 VSS VSS sg13_hv_nmos w=4u l=0.45u
+xswz1 bz TB2 bz2 VSS sg13_hv_nmos w=4u l=0.45u
+xswz2 bz2 TB3 VSS VSS sg13_hv_nmos w=4u l=0.45u
+xrr RAMP ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* threshold, resistive divider of VR
+xrdt VR REF VSS rhigh w=0.5u l=560.01u
+xrdb REF VSS VSS rhigh w=0.5u l=961.83u
+
+* comparator
+xma PA RAMP TAIL VSS sg13_lv_nmos w=1u l=0.5u
+xmb PB REF TAIL VSS sg13_lv_nmos w=1u l=0.5u
+xrt TAIL VSS VSS rhigh w=0.5u l=405.77u
+xrt2 TAIL t2 VSS rhigh w=0.5u l=507.24u
+xrt3 TAIL t3 VSS rhigh w=0.5u l=184.38u
+xst2 t2 T1_2 VSS VSS sg13_hv_nmos w=1u l=0.45u
+xst3 t3 T1_3 VSS VSS sg13_hv_nmos w=1u l=0.45u
+xpa PA PA VR VR sg13_lv_pmos w=0.5u l=0.5u
+xpb PB PB VR VR sg13_lv_pmos w=0.5u l=0.5u
+xpa2 TRIP PA VR VR sg13_lv_pmos w=0.5u l=0.5u m=2
+xpb2 NB PB VR VR sg13_lv_pmos w=0.5u l=0.5u
+xnb NB NB VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xnb2 TRIP NB VSS VSS sg13_lv_nmos w=0.5u l=0.5u m=2
+xtr TRIP ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* second stage, its switching point sits at the balance of the first
+xpb3 TRIP1 PB VR VR sg13_lv_pmos w=0.5u l=0.5u
+xm6 TRIP1 TRIP VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xtr1 TRIP1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xi2n TRIP2 TRIP1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xi2p TRIP2 TRIP1 VR VR sg13_lv_pmos w=0.5u l=0.13u
+xtr2 TRIP2 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* wire load estimate
+cw1 GO VSS 1.5f
+cw2 GOB VSS 1.2f
+cw3 GOI VSS 3f
+cw4 DONE VSS 1.5f
+cw5 DB2 VSS 1.2f
+cw6 l3 VSS 1f
+cw7 T1A VSS 1.2f
+cw8 TRIP2S VSS 1.2f
+cw9 T1S VSS 1.2f
+cw10 RAMP VSS 3f
+cw11 REF VSS 2f
+cw12 TRIP VSS 1.5f
+cw13 PA VSS 1.5f
+cw14 PB VSS 1.5f
+cw15 NB VSS 1.5f
+cw16 TAIL VSS 1.5f
+cw17 VR VSS 5f
+cw18 ENB VSS 3f
+cw19 DONEB VSS 2f
+cw20 l1 VSS 1f
+cw21 l1p VSS 1f
+cw22 ARMB VSS 1.2f
+cw23 a1 VSS 1f
+cw24 a2 VSS 1f
+cw25 a1p VSS 1f
+cw26 TRIP2B VSS 1.2f
+cw27 l2 VSS 1f
+cw28 ARM VSS 1.5f
+cw29 TRIP1 VSS 1f
+cw30 TRIP2 VSS 1.2f
+.ends mb_t1gen

@@ -1,0 +1,59 @@
+# mainboost
+
+mainboost is an inductive boost converter for IHP SG13G2 that harvests the 70 to 100 mV
+endocochlear potential behind a 0.4 to 1.2 MΩ electrode and charges the 0.8 to 1.1 V supply
+(C_DD) of an implanted radio. It runs in discontinuous conduction once per 12.8 Hz clock cycle:
+N0 stores energy in the inductor for t1, P0 passes it to C_DD for t2, and t1 is trimmed so the
+converter's input impedance matches the electrode. P0 is held in super cut-off between cycles,
+with its gate at VPUMP, near twice VCTL, made by an on-chip cross-coupled doubler. A clocked
+comparator on LX and a binary search in gated standard-cell logic set t2 so P0 turns off at zero
+current.
+
+```
+ VEP ─ Relec ─┬─ VIN ─ L, RESR ─┬─ LX ──────────────┬─ P0 (hv) ─ VOUT ─┬─ C_DD
+            C_IN        damper ─┤               highside (VMAX)       radio
+                                N0 (hv)             ▲     │ P0OFF
+                          lowside ◄─ PH1, DAMP    lshift  │
+                                ▲                   ▲     ▼
+ CLK ───────────────► seq ──────┴──── PH2 ──────────┘   STROBE ──► zcscmp ◄── LX, VOUT
+                     ▲   ▲                                           │ UP, READY
+              t1gen ─┘   └─ t2gen ◄── C ◄── latch6 ◄── search (VDDL) ◄┘
+              T1[3:0]        ▲ VOUT        ▲ LEN, PORN    ▲ header ◄── SEARCH, CLK
+ CLK ──► doubler ──► VPUMP
+```
+
+## Results
+
+Figures are on transistors (schematic with junction areas and estimated wire loads), from
+`signoff run signoff/mainboost.toml`; the table lists what that run printed at typical.
+
+RESULTS_TABLE
+
+Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
+
+## Use
+
+```
+make typ CODE=8 VEP=80m RELEC=1meg L=47u   # whole converter at typical, 20 cycles
+make test                                  # what CI runs
+```
+
+`make typ` prints P_in, P_out, efficiency and Z_IN. `make test` regenerates the search logic's
+netlist from its RTL, runs the measurement tests and the logic testbench, then runs
+`signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+
+The project needs `signoff`, the sign-off command installed on the design machines, besides
+ngspice, Yosys and Icarus Verilog. Only a run whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| cells/ | one block a file, the top cell `mainboost` and the generated search logic |
+| benches/ | ngspice testbenches; `converter.inc` is the shared whole-converter fixture |
+| rtl/ | the search logic in SystemVerilog, its testbench and synthesis script |
+| scripts/ | device tables, the search netlist generator, measurement code, `make typ` |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement code, with their inputs in `tests/cases/` |
+| doc/ | design review, design notes and device tables |
