@@ -37,8 +37,8 @@ let cycles = ceil((t_cross - 1m)/period)
 * settled VPUMP and its droop at the last P0 turn-off
 let half = supply/2
 meas tran t_off when v(PH2)=$&half fall=last
-let t_end = t_off + 1m
-meas tran vpump_v find v(VPUMP) at=$&t_off
+let t_end = t_off + 20u
+meas tran vpump_v find v(VPUMP) when v(PH2)=$&half fall=last
 meas tran vpump_min min v(VPUMP) from=$&t_off to=$&t_end
 let droop_pct = 100*(vpump_v - vpump_min)/vpump_v
 let vpump_ratio = vpump_v/supply

@@ -39,8 +39,9 @@ let const.vcorner = v(vctl)
 let const.tcorner = v(tsense)
 let const.vs = const.vcorner
 
-foreach pass corner ref
-  if $pass eq ref
+* pass 1 at the corner, pass 2 at 0.9 V and 27 C
+foreach pass 1 2
+  if $pass = 2
     let const.vs = 0.9
     alter vctl dc=0.9
     alter vdrv dc=0.9
@@ -72,7 +73,7 @@ foreach pass corner ref
             echo "missed measurement at code $&const.code, pass $pass"
           end
           let t1 = tdone - tgo
-          if $pass eq corner
+          if $pass = 1
             let const.t1c[const.code] = t1
             if const.code = 0
               meas tran charge integ i(vctl) from=0 to=15u

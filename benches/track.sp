@@ -7,7 +7,7 @@ vsupply vs 0 pwl(0 0.9 {tfirst+10.5/fclk} 0.9 {tfirst+10.6/fclk} 0.8 {tfirst+13.
 rsupply vs VOUT 1
 xdut LX VIN VOUT VOUT 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP mainboost
 vsearch search0 0 pwl(0 0 {tsearch} 0 {tsearch+10n} 0.9 {tfirst+9.5/fclk} 0.9 {tfirst+9.5/fclk+10n} 0)
-.ic v(VPUMP)=1.7
+.ic v(VPUMP)=1.7 v(xdut.VMAX)=1.7 v(xdut.xhigh.G)=1.7
 .csparam tstop={tfirst+17/fclk-0.2m}
 
 .control

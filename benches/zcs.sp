@@ -16,7 +16,7 @@ vsearch search0 0 pwl(0 0 {tsearch} 0 {tsearch+10n} {vdd} {tfirst+17.5/fclk} {vd
 .ic v(xdut.xlatch.LATB_3)={vdd*(1-b3)} v(xdut.C_3)={vdd*b3}
 .ic v(xdut.xlatch.LATB_4)={vdd*(1-b4)} v(xdut.C_4)={vdd*b4}
 .ic v(xdut.xlatch.LATB_5)={vdd*(1-b5)} v(xdut.C_5)={vdd*b5}
-.ic v(xdut.xhead.PC)={vdd} v(xdut.PORN)={vdd} v(VPUMP)={1.9*vdd}
+.ic v(xdut.xhead.PC)={vdd} v(xdut.PORN)={vdd} v(VPUMP)={1.9*vdd} v(xdut.VMAX)={1.9*vdd} v(xdut.xhigh.G)={1.9*vdd}
 .csparam tstop={tfirst+68/fclk-0.2m}
 
 .control

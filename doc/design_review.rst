@@ -83,3 +83,54 @@ First reading
      - A power-on reset presets the latches to code 0.
      - ``cold`` ramps VCTL from 0 V and prints the code and the energy into C_DD of the first
        cycles.
+
+Second reading
+--------------
+
+A second reading of the plan raised five more cases. Each line gives what the circuit does now and
+what covers it; runs named "scratch" were made outside CI while the blocks were drawn up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - P0's turn-on started from the LX sense cannot cross the sense, the sequencer, the shifter
+       and a driver moving several pC in the 1 to 3 ns that LX takes to reach VOUT.
+     - About 20 efficiency points at ff_hot, N0 overstress.
+     - PH2 arms P0's driver while N0 conducts, and the driver's pull-down runs through a device
+       gated by LX, so P0 turns on as LX rises. Scratch power-stage run at tt: P0's gate crossed
+       0.9 V 0.5 ns after LX reached VOUT, LX peaked at 1.01 V.
+     - ``lx_peak_v`` and ``diode_ns`` of the whole-converter benches (pending while those runs
+       stop early).
+   * - 12
+     - Short t2 codes leave current in the inductor at P0's turn-off, so LX sits a diode drop
+       above VOUT, 1.8 V at 1.1 V, on an N0 rated 1.5 V.
+     - Device overstress every cycle at cold start and during a search.
+     - N0 is an hv device rated 3.3 V (chosen for leakage, see the design notes).
+     - ``lx_peak_v`` of ``zcs`` from code 0 (pending with that bench).
+   * - 13
+     - P0OFF set at VOUT + 0.5 V never fires while VPUMP is down, so STROBE, READY and the damper
+       wait for the doubler and a search from cold loses most of its decisions.
+     - Search from cold fails, zcs_current missed.
+     - P0OFF trips near VCTL/2, below VOUT, where P0 is already off. Scratch whole-converter run
+       at tt: STROBE and READY fired in the first cycle with VPUMP at 0.28 V.
+     - ``main`` from VPUMP = 0 V (pending with that bench).
+   * - 14
+     - A t2 span of 40 to 320 ns shrinks to 202 ns with fast resistors and capacitors, short of
+       the 277 ns that 100 mV, 0.4 MΩ, 47 µH and 0.8 V need.
+     - ZCS lost over part of the specified range.
+     - t2 now spans 22 ns to 469 ns at typical (scratch t2 deck, tt, 0.9 V), about 7 ns a step.
+     - Corner check of the t2 span not built yet (listed in ``signoff/pending``).
+   * - 15
+     - A t2 threshold that follows VCTL cancels the 1/VOUT scaling once VCTL is tied to VOUT.
+     - Current reversal after a supply change, charge drawn back from C_DD.
+     - t2gen ramps from VOUT into a long lv nmos whose threshold does not follow the supply.
+       Scratch t2 deck at code 32 with VCTL tied to VOUT: t2 × (VOUT − 40 mV) moved by −4.4% at
+       0.8 V and +9.2% at 1.1 V against 0.9 V.
+     - Project row ``zcs_track`` (bench ``track``, pending with the whole-converter runs).

@@ -46,7 +46,7 @@ TRIM = """
 vctl VCTL 0 pwl(0 0 1u {vdd})
 vsearch search0 0 0
 xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP mainboost
-.ic v(VPUMP)={1.9*vdd}
+.ic v(VPUMP)={1.9*vdd} v(xdut.VMAX)={1.9*vdd} v(xdut.xhigh.G)={1.9*vdd}
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
@@ -67,7 +67,7 @@ RUN = """
 vctl VCTL 0 {vdd}
 xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP mainboost
 vsearch search0 0 pwl(0 0 {tsearch} 0 {tsearch+10n} {vdd} {tfirst+(searching-0.5)/fclk} {vdd} {tfirst+(searching-0.5)/fclk+10n} 0)
-.ic v(VPUMP)={1.9*vdd}
+.ic v(VPUMP)={1.9*vdd} v(xdut.VMAX)={1.9*vdd} v(xdut.xhigh.G)={1.9*vdd}
 .csparam tstop={tfirst+(searching+held)/fclk-0.2m}
 .control
 set num_threads=1

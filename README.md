@@ -24,10 +24,16 @@ current.
 
 ## Results
 
-Figures are on transistors (schematic with junction areas and estimated wire loads), from
-`signoff run signoff/mainboost.toml`; the table lists what that run printed at typical.
+| row | limit | result | corner of the worst value | status |
+|---|---|---|---|---|
+| P0 leakage ratio, super cut-off over gate at VDD, 1.1 V, 60 °C | at most 0.1 | 0.026 (0.0023 at tt) | ss_cold | met, schematic |
+| VPUMP start-up to 1.6 VDD at 0.8 V | at most 60 cycles | 8 cycles (7 at tt) | ss_cold | met, schematic |
+| t1 drift over supply and temperature | at most 10% | 12.9% (8.2% at tt) | ss_cold, 0 °C, 0.8 V | missed, one ff_hot run stops early |
+| efficiency, control power, ZCS, main function | see `signoff/pending` | not measured | | whole-converter runs stop in ngspice |
 
-RESULTS_TABLE
+All figures come from `signoff run signoff/mainboost.toml` on the schematic netlists, which
+include junction areas and estimated wire loads. The same run prints the span of t1: 1.24 to 7.1 µs in the
+tt run at 0 °C and 0.8 V, down to 0.75 µs in the ff_hot runs and up to 9.7 µs in the ss_cold runs.
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
 

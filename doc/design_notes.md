@@ -50,6 +50,20 @@ ngspice takes its largest time step from the print step unless a maximum step is
 gives a maximum step of 1 ms, and the clock edges supply the breakpoints. The pump deck went
 from 17 s to 3.5 s for 5 cycles.
 
+## t2 code capacitors pumped below VSS
+
+In the first t2 generator an unselected code capacitor floated on its off switch. Each reset of
+the ramp node pulled its bottom plate to about -0.2 V, where the switch's drain junction conducts
+(scratch run of the whole converter, tt, 3 cycles). An unselected unit is now shorted across by a
+second switch, so it holds no charge and the bottom plate stays at the ramp node.
+
+## Level shifter turn-off
+
+The first shifter took its output from the node that rises through the weak cross-coupled load.
+P0's turn-off then lagged PH2 by about 60 ns in the first cycle from cold. The output now comes
+from the other node, which falls through the strong pull-down, and the lag fell to about 20 ns
+(scratch run, tt).
+
 ## Search logic power-up
 
 When VDDL passes about 0.27 V on the way up, the twelve identical flip-flops of the search logic
@@ -57,3 +71,21 @@ resolve together, and ngspice stopped with a time step too small. A 5 ns or 5 µ
 where a 50 ns ramp failed, so this is a solver stall, not a circuit fault. The converter benches
 now place a time-step aid, a pulse source connected to nothing but its own resistor, that gives
 1 ns breakpoints for 400 ns after SEARCH rises.
+
+## Whole-converter runs stop in ngspice
+
+The whole converter does not yet run to the end of a bench. Every configuration tried stopped with
+"timestep too small" at one of a few events: the power-on reset's Schmitt trigger switching about
+100 µs after VCTL comes up, the t1 generator's comparator tripping, and READY clocking the twelve
+flip-flops of the search logic while LX sits at -0.5 V after a search trial that was too long. The
+same blocks pass alone, and removing any one of several blocks moved the failure rather than
+removing it. These settings were tried on scratch copies of the main bench at tt, and each still
+stopped: gear and trapezoidal integration, KLU and the default solver, reltol from 1e-3 to 3e-5,
+first-order gear, rshunt of 1e9 to 1e12 ohm, cshunt of 1 fF to 100 fF on every node, gmin of
+1e-9, looser current and voltage tolerances, a 20 mohm ESR on C_IN and C_DD, a maximum step of
+20 µs to 1 ms, 20 ns breakpoints for the first 10 µs of every cycle, and a start from the
+operating point instead of from 0 V. The header, search and latch together with reltol 1e-5,
+abstol 1e-14 and vntol 1e-8 passed the point where they stopped before, and a whole-converter run
+with those settings had not stopped after 20 CPU minutes, which is about 40 times the cycle budget.
+This is open: the benches main, net, zcs, eff, ctrl and track run in CI and their rows stay
+pending until the cause is found.
