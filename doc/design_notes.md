@@ -87,5 +87,8 @@ first-order gear, rshunt of 1e9 to 1e12 ohm, cshunt of 1 fF to 100 fF on every n
 operating point instead of from 0 V. The header, search and latch together with reltol 1e-5,
 abstol 1e-14 and vntol 1e-8 passed the point where they stopped before, and a whole-converter run
 with those settings had not stopped after 20 CPU minutes, which is about 40 times the cycle budget.
-This is open: the benches main, net, zcs, eff, ctrl and track run in CI and their rows stay
-pending until the cause is found.
+Benches that start with VCTL already at its full value and every other node at 0 V (zcs, net,
+track, and main at ff_hot) stop at their first time point; main at tt, which ramps VCTL, runs
+into its first cycle. This is open: the benches main, net, zcs, eff, ctrl and track run in CI
+(`signoff run`, 22 minutes in all on this machine) and their rows stay pending until the cause is
+found.
