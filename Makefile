@@ -8,18 +8,30 @@ VEP ?= 80m
 RELEC ?= 1meg
 L ?= 47u
 
-.PHONY: all search tables typ test unit logic-sim signoff corners core model logic datasheet clean
+.PHONY: all search cosim tables typ test unit logic-sim signoff corners core model logic datasheet clean
 
-all: search
+all: search cosim
 
 # generated netlist of the search logic, committed
 search:
 	$(PYTHON) scripts/gen_search.py
 
+# the search logic as the whole-converter benches run it, through d_cosim
+# (zcs_search_preset63 starts the zcs bench from code 63)
+cosim: build/cosim/zcs_search_cosim build/cosim/zcs_search_preset63
+
+build/cosim/zcs_search_cosim: rtl/zcs_search.sv benches/zcs_search_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s zcs_search_cosim -o $@ benches/zcs_search_cosim.sv rtl/zcs_search.sv
+
+build/cosim/zcs_search_preset63: rtl/zcs_search.sv benches/zcs_search_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -DPRESET=63 -s zcs_search_cosim -o $@ benches/zcs_search_cosim.sv rtl/zcs_search.sv
+
 tables:
 	$(PYTHON) scripts/tables.py
 
-typ:
+typ: cosim
 	$(PYTHON) scripts/typ.py --code '$(CODE)' --vep '$(VEP)' --relec '$(RELEC)' --inductor '$(L)'
 
 unit:
@@ -33,7 +45,7 @@ logic-sim:
 signoff:
 	signoff run signoff/mainboost.toml
 
-test: search unit logic-sim
+test: search cosim unit logic-sim
 	git diff --exit-code -- cells/mb_search.sp
 	signoff run signoff/mainboost.toml
 	@echo "pending (signoff/pending):"

@@ -7,56 +7,46 @@ in $SIGNOFF_DIR, and reads the bench conditions from SIGNOFF_<NAME>."""
 import math
 import os
 import re
-import subprocess
 import sys
 
 import measure
 import waveform as wf
+from decks import deck, simulate
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SEARCH_CYCLES = 10
-HELD_CYCLES = 6
+SEARCH_CYCLES = 7
+HELD_CYCLES = 5
 CODES = range(16)
 
 
-def deck(title, conditions, body):
-    lines = [title,
-             f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
-             ".param " + " ".join(f"{name}={value:.6g}" for name, value in conditions.items()),
-             f".include {os.path.join(ROOT, 'benches', 'converter.inc')}",
-             body, ".end", ""]
-    return "\n".join(lines)
-
-
-def simulate(name, text):
-    directory = os.environ["SIGNOFF_DIR"]
-    path = os.path.join(directory, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=directory, capture_output=True, text=True)
-    with open(os.path.join(directory, name + ".log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "fatal" in result.stdout.lower():
-        raise wf.WaveformError(f"ngspice failed on {name}.sp, see {name}.log")
-    return result.stdout
-
-
 TRIM = """
-vctl VCTL 0 pwl(0 0 1u {vdd})
-vsearch search0 0 0
-xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP mainboost
-.ic v(VPUMP)={1.9*vdd} v(xdut.VMAX)={1.9*vdd} v(xdut.xhigh.G)={1.9*vdd}
+* the t1 generator alone, GO from an hv inverter as the sequencer drives it
+vctl vctl 0 {vdd}
+vgo goin 0 pulse({vdd} 0 200n 2n 2n 14u 40u)
+xgon go goin 0 0 sg13_hv_nmos w=1u l=0.45u
+xgop go goin vctl vctl sg13_hv_pmos w=2u l=0.45u
+vb0 T1_0 0 0
+vb1 T1_1 0 0
+vb2 T1_2 0 0
+vb3 T1_3 0 0
+xt1 go done T1_0 T1_1 T1_2 T1_3 vctl 0 mb_t1gen
+cload done 0 10f
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-save v(xdut.PH1)
 let code = 0
 while code < 16
-  alterparam tcode = $&code
-  reset
-  tran 1n 14u 0 20n uic
-  meas tran t1w trig v(xdut.PH1) val=$&half rise=1 targ v(xdut.PH1) val=$&half fall=1
+  let bit = {vdd}*(code - 2*floor(code/2))
+  alter vb0 dc=$&bit
+  let bit = {vdd}*(floor(code/2) - 2*floor(code/4))
+  alter vb1 dc=$&bit
+  let bit = {vdd}*(floor(code/4) - 2*floor(code/8))
+  alter vb2 dc=$&bit
+  let bit = {vdd}*(floor(code/8) - 2*floor(code/16))
+  alter vb3 dc=$&bit
+  tran 5n 15u
+  meas tran tgo when v(go)=$&half rise=1
+  meas tran tdone when v(done)=$&half rise=1
+  let t1w = tdone - tgo
   echo "trim $&code $&t1w"
   let code = code + 1
 end
@@ -64,20 +54,25 @@ end
 """
 
 RUN = """
-vctl VCTL 0 {vdd}
-xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP mainboost
+* control supply ramps up, VPUMP from 0 V, the search logic as its RTL
+vctl VCTL 0 pwl(0 0 10u {vdd})
+xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP
++ READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL mb_converter
+xlogic READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL 0 search_rtl
 vsearch search0 0 pwl(0 0 {tsearch} 0 {tsearch+10n} {vdd} {tfirst+(searching-0.5)/fclk} {vdd} {tfirst+(searching-0.5)/fclk+10n} 0)
-.ic v(VPUMP)={1.9*vdd} v(xdut.VMAX)={1.9*vdd} v(xdut.xhigh.G)={1.9*vdd}
 .csparam tstop={tfirst+(searching+held)/fclk-0.2m}
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4 klu
-save v(CLK) v(LX) v(VIN) v(VOUT) i(lind) v(xdut.xhigh.g) v(xdut.PH1) @n.xdut.xlow.xn0.nsg13_hv_nmos[ids]
+save v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g) v(xdut.PH1)
++ @n.xdut.xlow.xn0.nsg13_hv_nmos[ids] v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
 tran 10u $&tstop 0 1m uic
 rusage totaltime
-wrdata eff.dat v(CLK) v(LX) v(VIN) v(VOUT) i(lind) v(xdut.xhigh.g) v(xdut.PH1) @n.xdut.xlow.xn0.nsg13_hv_nmos[ids]
+wrdata eff.dat v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g) v(xdut.PH1)
++ @n.xdut.xlow.xn0.nsg13_hv_nmos[ids] v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
 .endc
 """
 
@@ -123,17 +118,20 @@ def main():
         conditions = {name: measure.condition(name) for name in ("vdd", "vep", "relec", "lind", "resr", "fclk")}
         conditions.update(tfirst=2e-6, tcode=0, tsearch=1.0)
         half = conditions["vdd"] / 2
-        text = simulate("trim", deck("mainboost eff: t1 trim", conditions, TRIM.replace("$&half", f"{half:.4g}")))
+        trim = TRIM.replace("$&half", f"{half:.4g}").replace("{vdd}", f"{conditions['vdd']:.6g}")
+        text = simulate("trim", deck("mainboost eff: t1 trim", conditions, trim, fixture=False))
         widths = trim_widths(text)
         code = nearest_code(widths, conditions)
 
-        conditions.update(tfirst=1e-3, tsearch=0.5e-3, tcode=code, searching=SEARCH_CYCLES, held=HELD_CYCLES)
+        conditions.update(tfirst=1e-3, tsearch=0.5e-3, tcode=code, vout0=conditions["vdd"],
+                          searching=SEARCH_CYCLES, held=HELD_CYCLES)
         simulate("eff", deck("mainboost eff: search, hold and efficiency", conditions, RUN))
         directory = os.environ["SIGNOFF_DIR"]
-        columns = wf.read_wrdata(os.path.join(directory, "eff.dat"), measure.WAVES + ["v(xdut.ph1)"])
-        figures, rows = measure.converter_figures(columns, conditions["vdd"], conditions["vep"],
-                                                  conditions["relec"], conditions["fclk"], held=5)
-        conduction, leakage = n0_losses(columns, rows[-5:])
+        columns = wf.read_wrdata(os.path.join(directory, "eff.dat"), measure.WAVES + measure.CODE_WAVES + ["v(xdut.ph1)"])
+        figures, rows = measure.converter_figures(columns, conditions["vdd"], conditions["fclk"], held=HELD_CYCLES)
+        figures["cpu_s_per_cycle"] = measure.cpu_seconds(directory, "eff.log") / len(rows)
+        figures["code_held"] = rows[-1]["code"]
+        conduction, leakage = n0_losses(columns, rows[-HELD_CYCLES:])
         energy_in = figures["p_in_nw"] * 1e-9 / conditions["fclk"]
     except (wf.WaveformError, KeyError) as error:
         print(f"eff.py: {error}", file=sys.stderr)

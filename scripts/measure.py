@@ -2,7 +2,7 @@
 """Figures of the whole-converter benches, from the waveform file that the deck writes.
 
 Usage: measure.py BENCH [FILE]   (FILE defaults to $SIGNOFF_DIR/BENCH.dat)
-Bench conditions come from SIGNOFF_VDD, SIGNOFF_VEP, SIGNOFF_RELEC and SIGNOFF_FCLK."""
+Bench conditions come from SIGNOFF_VDD and SIGNOFF_FCLK."""
 
 import os
 import sys
@@ -10,9 +10,6 @@ import sys
 import numpy as np
 
 import waveform as wf
-
-CDD = 200e-9
-
 
 def condition(name):
     text = os.environ.get("SIGNOFF_" + name.upper())
@@ -38,7 +35,7 @@ def per_cycle(columns, windows, vdd):
         peak, excess = wf.overshoot(columns, start, stop, 0.4)
         rows.append({
             "start": start, "stop": stop, "pulse": pulse,
-            "lx_peak": peak, "diode": excess,
+            "lx_peak": peak, "diode": excess, "lx_low": wf.lowest(columns, "v(lx)", start, stop),
             "code": wf.code(columns, stop - 1e-4, vdd) if "v(xdut.c_0)" in columns else None,
         })
     return rows
@@ -74,29 +71,34 @@ def strobe_delays(columns, rows, vdd):
     return delays
 
 
-def zcs_figures(columns, vdd, search_rise, search_fall, held):
-    """Worst turn-off current from the ninth cycle after SEARCH rises, and bit changes while held."""
+def search_figures(columns, vdd):
+    """Worst turn-off current from the ninth cycle after SEARCH last rises, and the codes."""
     rows = per_cycle(columns, cycles(columns, vdd), vdd)
-    after = [row for row in rows if row["start"] > search_rise]
+    rises = wf.crossings(columns["time"], columns["v(search)"], vdd / 2)
+    if len(rises) == 0:
+        raise wf.WaveformError("SEARCH never rises")
+    rise = float(rises[-1])
+    before = [row for row in rows if row["start"] < rise]
+    after = [row for row in rows if row["start"] > rise]
+    if not before:
+        raise wf.WaveformError("no cycle before SEARCH rises")
     if len(after) < 9:
         raise wf.WaveformError(f"{len(after)} cycles after SEARCH rises, fewer than 9")
-    holding = [row for row in rows if row["start"] > search_fall]
-    if len(holding) < held:
-        raise wf.WaveformError(f"{len(holding)} held cycles, fewer than {held}")
-    searching = [row for row in after if row["start"] < search_fall]
-    delays = strobe_delays(columns, searching, vdd)
+    delays = strobe_delays(columns, after, vdd)
     return {
         "ioff_pct": 100 * worst_ratio(after[8:]),
-        "hold_changes": wf.bit_changes([row["code"] for row in holding[:held]]),
-        "code_held": holding[0]["code"],
+        "code_start": before[-1]["code"],
+        "code_found": after[-1]["code"],
         "strobe_delay_min_ns": 1e9 * min(delays),
         "strobe_delay_max_ns": 1e9 * max(delays),
         "lx_peak_v": max(row["lx_peak"] for row in rows),
         "diode_ns": 1e9 * max(row["diode"] for row in rows),
+        "lx_low_v": min(row["lx_low"] for row in rows),
+        "cycles": len(rows),
     }
 
 
-def converter_figures(columns, vdd, vep, relec, fclk, held):
+def converter_figures(columns, vdd, fclk, held):
     """Efficiency, power and impedance over the last held cycles, and the stress figures of every cycle."""
     windows = cycles(columns, vdd)
     if len(windows) < held + 1:
@@ -104,7 +106,7 @@ def converter_figures(columns, vdd, vep, relec, fclk, held):
     rows = per_cycle(columns, windows, vdd)
     start, stop = windows[-held][0], windows[-1][1]
     span = held / fclk
-    energy_out, energy_in, eff = wf.efficiency(columns, start, stop, vep, relec, CDD)
+    energy_out, energy_in, eff = wf.efficiency(columns, start, stop)
     first = windows[0]
     vout_first = float(np.min(columns["v(vout)"][wf.window(columns["time"], first[0], first[1])]))
     return {
@@ -115,6 +117,8 @@ def converter_figures(columns, vdd, vep, relec, fclk, held):
         "ioff_pct_last": 100 * ratio(rows[-1]),
         "lx_peak_v": max(row["lx_peak"] for row in rows),
         "diode_ns": 1e9 * max(row["diode"] for row in rows),
+        "lx_low_v": min(row["lx_low"] for row in rows),
+        "lx_low_held_v": min(row["lx_low"] for row in rows[-held:]),
         "vout_first_min_v": vout_first,
     }, rows
 
@@ -124,9 +128,9 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def cpu_seconds(directory):
+def cpu_seconds(directory, log="run.log"):
     """Simulator time from the run's log, as ngspice's rusage printed it."""
-    path = os.path.join(directory, "run.log")
+    path = os.path.join(directory, log)
     try:
         with open(path) as handle:
             lines = [line for line in handle if "Total analysis time" in line or "Total elapsed time" in line]
@@ -163,16 +167,18 @@ def track_figures(columns, vdd):
     return figures
 
 
-WAVES = ["time", "v(clk)", "v(lx)", "v(vin)", "v(vout)", "i(lind)", "v(xdut.xhigh.g)"]
-SEARCH_WAVES = WAVES + ["v(search)", "v(xdut.strobe)"] + [f"v(xdut.c_{bit})" for bit in range(6)]
+WAVES = ["time", "v(clk)", "v(lx)", "v(vin)", "v(vout)", "i(lind)", "i(velec)", "i(vcdd)", "v(xdut.xhigh.g)"]
+CODE_WAVES = [f"v(xdut.c_{bit})" for bit in range(6)]
+SEARCH_WAVES = WAVES + ["v(search)", "v(xdut.strobe)"] + CODE_WAVES
 
 
 def run(bench, directory, files):
     vdd, fclk = condition("vdd"), condition("fclk")
     if bench in ("main", "net"):
-        vep, relec = condition("vep"), condition("relec")
         columns = wf.read_wrdata(files[0], WAVES)
-        figures, rows = converter_figures(columns, vdd, vep, relec, fclk, held=5)
+        figures, rows = converter_figures(columns, vdd, fclk, held=5)
+        if rows[-1]["code"] is not None:
+            figures["code_held"] = rows[-1]["code"]
         figures["cpu_s_per_cycle"] = cpu_seconds(directory) / len(rows)
         if bench == "net":
             figures["p_net_nw"] = figures["p_out_nw"]
@@ -180,32 +186,15 @@ def run(bench, directory, files):
     if bench == "track":
         columns = wf.read_wrdata(files[0], SEARCH_WAVES)
         return track_figures(columns, vdd)
-    merged = {}
-    count = 0
-    for path in files:
-        columns = wf.read_wrdata(path, SEARCH_WAVES)
-        rise, fall = search_edges(columns, vdd)
-        figures = zcs_figures(columns, vdd, rise, fall, held=50)
-        count += len(cycles(columns, vdd))
-        for name, value in figures.items():
-            if name in ("hold_changes",):
-                merged[name] = merged.get(name, 0) + value
-            elif name in ("strobe_delay_min_ns",):
-                merged[name] = min(merged.get(name, value), value)
-            elif name == "code_held":
-                merged[f"code_held_{len(merged)}"] = value
-            else:
-                merged[name] = max(merged.get(name, value), value)
-    merged["cpu_s_per_cycle"] = cpu_seconds(directory) / count
-    return merged
+    raise wf.WaveformError(f"no measurement for bench {bench}")
 
 
-FILES = {"main": ["main.dat"], "net": ["net.dat"], "track": ["track.dat"], "zcs": ["zcs0.dat", "zcs63.dat"]}
+FILES = {"main": ["main.dat"], "net": ["net.dat"], "track": ["track.dat"]}
 
 
 def main(argv):
     if len(argv) < 2 or argv[1] not in FILES:
-        print("usage: measure.py main|net|zcs|track [FILE ...]", file=sys.stderr)
+        print("usage: measure.py main|net|track [FILE ...]", file=sys.stderr)
         return 2
     bench = argv[1]
     directory = os.environ.get("SIGNOFF_DIR", ".")

@@ -71,12 +71,14 @@ def clock_edges(columns, vdd):
     return edges
 
 
-def efficiency(columns, start, stop, vep, relec, cdd):
-    """Energy into C_DD over the energy leaving the electrode, between two instants."""
-    time, vout, vin = columns["time"], columns["v(vout)"], columns["v(vin)"]
-    energy_out = 0.5 * cdd * (at(time, vout, stop) ** 2 - at(time, vout, start) ** 2)
-    current = (vep - vin) / relec
-    energy_in = integral(time, vin * current, start, stop)
+def efficiency(columns, start, stop):
+    """Energy into C_DD over the energy leaving the electrode, between two instants.
+
+    Both come from integrated currents through the 0 V meters in series with C_DD (vcdd) and
+    with the electrode (velec): one cycle moves VOUT by less than the solver's tolerance."""
+    time = columns["time"]
+    energy_out = integral(time, columns["v(vout)"] * columns["i(vcdd)"], start, stop)
+    energy_in = integral(time, columns["v(vin)"] * columns["i(velec)"], start, stop)
     if energy_in <= 0:
         raise WaveformError("no energy left the electrode")
     return energy_out, energy_in, energy_out / energy_in
@@ -126,6 +128,11 @@ def code(columns, instant, vdd):
 def bit_changes(codes):
     """Bits that differ between successive codes, summed."""
     return sum(bin(a ^ b).count("1") for a, b in zip(codes, codes[1:]))
+
+
+def lowest(columns, name, start, stop):
+    inside = window(columns["time"], start, stop)
+    return float(np.min(columns[name][inside]))
 
 
 def overshoot(columns, start, stop, margin):

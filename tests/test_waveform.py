@@ -55,28 +55,41 @@ class CrossingTest(unittest.TestCase):
 
 
 class EfficiencyTest(unittest.TestCase):
-    def test_known_ratio(self):
-        # 40 nA from an 80 mV electrode at 40 mV for 1 s gives 1.6 nJ; C_DD takes 0.8 nJ
+    @staticmethod
+    def columns(i_in, i_out, vin=0.04, vout=0.9):
         time = np.linspace(0, 1, 1001)
-        vout0 = 0.9
-        vout1 = math.sqrt(vout0 ** 2 + 2 * 0.8e-9 / 200e-9)
-        columns = {"time": time, "v(vin)": np.full_like(time, 0.04),
-                   "v(vout)": np.linspace(vout0, vout1, time.size)}
-        out, into, eff = wf.efficiency(columns, 0, 1, 0.08, 1e6, 200e-9)
+        return {"time": time, "v(vin)": np.full_like(time, vin), "v(vout)": np.full_like(time, vout),
+                "i(velec)": np.full_like(time, i_in), "i(vcdd)": np.full_like(time, i_out)}
+
+    def test_known_ratio(self):
+        # 40 nA from the electrode at 40 mV for 1 s is 1.6 nJ; 0.8 nJ into C_DD at 0.9 V
+        columns = self.columns(40e-9, 0.8e-9 / 0.9)
+        out, into, eff = wf.efficiency(columns, 0, 1)
         self.assertAlmostEqual(into, 1.6e-9, delta=1e-13)
+        self.assertAlmostEqual(out, 0.8e-9, delta=1e-13)
         self.assertAlmostEqual(eff, 0.5, delta=1e-6)
 
-    def test_falling_output_is_negative(self):
-        time = np.linspace(0, 1, 11)
-        columns = {"time": time, "v(vin)": np.full_like(time, 0.04),
-                   "v(vout)": np.linspace(0.9, 0.899, time.size)}
-        self.assertLess(wf.efficiency(columns, 0, 1, 0.08, 1e6, 200e-9)[2], 0)
+    def test_window_only(self):
+        # a pulse of current into C_DD outside the window is not counted
+        columns = self.columns(40e-9, 0.0)
+        columns["i(vcdd)"][columns["time"] > 0.5] = 1e-6
+        out, _, _ = wf.efficiency(columns, 0, 0.4)
+        self.assertAlmostEqual(out, 0.0, delta=1e-15)
+        out, _, _ = wf.efficiency(columns, 0.6, 0.8)
+        self.assertAlmostEqual(out, 0.2 * 0.9e-6, delta=1e-12)
+
+    def test_reverse_current_is_negative(self):
+        self.assertLess(wf.efficiency(self.columns(40e-9, -1e-9), 0, 1)[2], 0)
 
     def test_no_input_fails(self):
-        time = np.linspace(0, 1, 11)
-        columns = {"time": time, "v(vin)": np.full_like(time, 0.08), "v(vout)": np.full_like(time, 0.9)}
         with self.assertRaises(wf.WaveformError):
-            wf.efficiency(columns, 0, 1, 0.08, 1e6, 200e-9)
+            wf.efficiency(self.columns(0.0, 1e-9), 0, 1)
+
+    def test_missing_meter_fails(self):
+        columns = self.columns(40e-9, 1e-9)
+        del columns["i(vcdd)"]
+        with self.assertRaises(KeyError):
+            wf.efficiency(columns, 0, 1)
 
 
 class TurnoffTest(unittest.TestCase):

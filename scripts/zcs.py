@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""The zcs bench: the whole converter searches from latched codes 0 and 63; current at P0 turn-off.
+
+Runs under signoff as a command bench, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
+$SIGNOFF_DIR. The search logic runs as its RTL. Code 63 is loaded by a first SEARCH window in
+which the logic's outputs show 63 (benches/zcs_search_cosim.sv, PRESET)."""
+
+import os
+import sys
+
+import measure
+import waveform as wf
+from decks import deck, simulate
+
+HOLD_CYCLES = 2
+SEARCH_CYCLES = 11
+
+RUN = """
+* control supply ramps up, VPUMP from 0 V, the search logic as its RTL
+vctl VCTL 0 pwl(0 0 10u {vdd})
+xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP
++ READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL mb_converter
+xlogic READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL 0 search_rtl
+
+* SEARCH rises in the middle of the cycle after the start code has acted twice
+vsearch search0 0 pwl(0 0 PRELOAD {tfirst+(hold-0.5)/fclk} 0 {tfirst+(hold-0.5)/fclk+10n} {vdd})
+.csparam tstop={tfirst+(hold+searching)/fclk-0.2m}
+.control
+set num_threads=1
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4 klu
+save v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g) v(SEARCH) v(xdut.STROBE)
++ v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
+tran 10u $&tstop 0 1m uic
+rusage totaltime
+wrdata NAME.dat v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g) v(SEARCH) v(xdut.STROBE)
++ v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
+.endc
+"""
+
+# a first SEARCH window from 0.2 to 0.6 ms loads the preset code
+PRELOAD = "0.2m 0 {0.2m+10n} {vdd} 0.6m {vdd} {0.6m+10n} 0"
+
+
+def run(start):
+    conditions = {name: measure.condition(name) for name in ("vdd", "vep", "relec", "lind", "resr", "fclk")}
+    conditions.update(tfirst=1e-3, tsearch=2.0, tcode=8, vout0=conditions["vdd"], hold=HOLD_CYCLES,
+                      searching=SEARCH_CYCLES)
+    name = f"zcs{start}"
+    body = RUN.replace("NAME", name).replace("PRELOAD", PRELOAD if start else "")
+    text = deck(f"mainboost zcs: search from code {start}", conditions, body)
+    if start:
+        text = text.replace("/build/cosim/zcs_search_cosim", f"/build/cosim/zcs_search_preset{start}")
+    simulate(name, text)
+    directory = os.environ["SIGNOFF_DIR"]
+    columns = wf.read_wrdata(os.path.join(directory, name + ".dat"), measure.SEARCH_WAVES)
+    figures = measure.search_figures(columns, conditions["vdd"])
+    figures["cpu_s_per_cycle"] = measure.cpu_seconds(directory, name + ".log") / figures.pop("cycles")
+    return figures
+
+
+def main():
+    merged = {}
+    try:
+        for start in (0, 63):
+            figures = run(start)
+            if figures["code_start"] != start:
+                raise wf.WaveformError(f"the run from code {start} started at code {figures['code_start']}")
+            for name, value in figures.items():
+                merged[f"{name}_{start}"] = value
+    except (wf.WaveformError, KeyError) as error:
+        print(f"zcs.py: {error}", file=sys.stderr)
+        return 1
+    for name in ("ioff_pct", "lx_peak_v", "diode_ns", "strobe_delay_max_ns", "cpu_s_per_cycle"):
+        merged[name] = max(merged[f"{name}_0"], merged[f"{name}_63"])
+    for name in ("lx_low_v", "strobe_delay_min_ns"):
+        merged[name] = min(merged[f"{name}_0"], merged[f"{name}_63"])
+    measure.report(merged)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -74,21 +74,27 @@ now place a time-step aid, a pulse source connected to nothing but its own resis
 
 ## Whole-converter runs stop in ngspice
 
-The whole converter does not yet run to the end of a bench. Every configuration tried stopped with
-"timestep too small" at one of a few events: the power-on reset's Schmitt trigger switching about
-100 µs after VCTL comes up, the t1 generator's comparator tripping, and READY clocking the twelve
-flip-flops of the search logic while LX sits at -0.5 V after a search trial that was too long. The
-same blocks pass alone, and removing any one of several blocks moved the failure rather than
-removing it. These settings were tried on scratch copies of the main bench at tt, and each still
-stopped: gear and trapezoidal integration, KLU and the default solver, reltol from 1e-3 to 3e-5,
-first-order gear, rshunt of 1e9 to 1e12 ohm, cshunt of 1 fF to 100 fF on every node, gmin of
-1e-9, looser current and voltage tolerances, a 20 mohm ESR on C_IN and C_DD, a maximum step of
-20 µs to 1 ms, 20 ns breakpoints for the first 10 µs of every cycle, and a start from the
-operating point instead of from 0 V. The header, search and latch together with reltol 1e-5,
-abstol 1e-14 and vntol 1e-8 passed the point where they stopped before, and a whole-converter run
-with those settings had not stopped after 20 CPU minutes, which is about 40 times the cycle budget.
-Benches that start with VCTL already at its full value and every other node at 0 V (zcs, net,
-track, and main at ff_hot) stop at their first time point; main at tt, which ramps VCTL, runs
-into its first cycle. This is open: the benches main, net, zcs, eff, ctrl and track run in CI
-(`signoff run`, 22 minutes in all on this machine) and their rows stay pending until the cause is
-found.
+The first whole-converter benches stopped with "timestep too small" at a few events: the
+power-on reset's Schmitt trigger about 100 µs after VCTL came up, the t1 comparator's trip, and
+READY clocking the twelve flip-flops of the search logic. Three causes were found in scratch runs
+of the main bench at tt (2 cycles each).
+
+- The substrate PNP at P0's drain (pnpMPA) was placed with its emitter area only. Its collector
+  area then defaulted to the kit's 13 µm², which scales the collector resistance to 45 kΩ and the
+  reverse knee current down by 45 times. One run stopped with "trouble with xpnp". The fixture now
+  gives the collector the area of P0's n-well (ac = 6000 µm², pc = 400 µm), and with that the
+  main deck ran two whole cycles at the project's own tolerances (gear, reltol 1e-4, KLU) in
+  160 s, where the tightened tolerances of the first attempts cost 60 to 90 s a cycle.
+- The search logic on transistors costs about 70% of every Newton iteration and resolves twelve
+  identical flip-flops together. The whole-converter benches now run it as its RTL through
+  ngspice's d_cosim and Icarus, behind adc and dac bridges, with sg13g2 buffers on VDDL at its
+  outputs (`search_rtl` in the fixture). The standard cells stay in ctrl and in the search bench.
+  ngspice lowers the truncation tolerance to 1 when any XSPICE device is present, which doubles
+  the time points, so the decks set `xtrtol=7` to keep the usual value.
+- The old power-on reset trips its Schmitt trigger from a slow RC node long after every other
+  node has settled. The solver then tries a step of some 30 µs across the trip, fails, and does not
+  recover at any smaller step in about half of the scratch runs; whether it recovers changed with
+  the saved vectors or the end time. With breakpoints every 1 µs through that window the same
+  deck ran through (one scratch run, 200 µs). The reset is replaced by a level detector that trips during the VCTL ramp, where the
+  steps are small anyway (below).
+
