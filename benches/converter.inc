@@ -61,8 +61,24 @@ rt3 t3 T1_3 10k
 * SEARCH through a real edge
 rsearch search0 SEARCH 1k
 
-* time-step aid, connected to nothing else: 1 ns breakpoints for 400 ns after SEARCH rises.
-* The search logic's twelve identical flip-flops resolve together while VDDL passes 0.27 V,
-* and the solver stalls there with larger steps.
-vstep step 0 pulse(0 1m {tsearch} 1n 1n 1n 4n 100)
+* time-step aid, connected to nothing else: breakpoints every 50 ns for 8 us after each rising
+* clock edge. The kit's MOS models are OSDI devices, which restart Newton from the last failed
+* iterate after a rejected step. A step that grows past N0's turn-off or P0's edges then often
+* fails down to the minimum step, so the step is held to 50 ns while the switches move.
+vstep step 0 pwl(
++ 0n 0 50n 0 100n 0 150n 0 200n 0 250n 0 300n 0 350n 0 400n 0 450n 0 500n 0 550n 0
++ 600n 0 650n 0 700n 0 750n 0 800n 0 850n 0 900n 0 950n 0 1000n 0 1050n 0 1100n 0 1150n 0
++ 1200n 0 1250n 0 1300n 0 1350n 0 1400n 0 1450n 0 1500n 0 1550n 0 1600n 0 1650n 0 1700n 0 1750n 0
++ 1800n 0 1850n 0 1900n 0 1950n 0 2000n 0 2050n 0 2100n 0 2150n 0 2200n 0 2250n 0 2300n 0 2350n 0
++ 2400n 0 2450n 0 2500n 0 2550n 0 2600n 0 2650n 0 2700n 0 2750n 0 2800n 0 2850n 0 2900n 0 2950n 0
++ 3000n 0 3050n 0 3100n 0 3150n 0 3200n 0 3250n 0 3300n 0 3350n 0 3400n 0 3450n 0 3500n 0 3550n 0
++ 3600n 0 3650n 0 3700n 0 3750n 0 3800n 0 3850n 0 3900n 0 3950n 0 4000n 0 4050n 0 4100n 0 4150n 0
++ 4200n 0 4250n 0 4300n 0 4350n 0 4400n 0 4450n 0 4500n 0 4550n 0 4600n 0 4650n 0 4700n 0 4750n 0
++ 4800n 0 4850n 0 4900n 0 4950n 0 5000n 0 5050n 0 5100n 0 5150n 0 5200n 0 5250n 0 5300n 0 5350n 0
++ 5400n 0 5450n 0 5500n 0 5550n 0 5600n 0 5650n 0 5700n 0 5750n 0 5800n 0 5850n 0 5900n 0 5950n 0
++ 6000n 0 6050n 0 6100n 0 6150n 0 6200n 0 6250n 0 6300n 0 6350n 0 6400n 0 6450n 0 6500n 0 6550n 0
++ 6600n 0 6650n 0 6700n 0 6750n 0 6800n 0 6850n 0 6900n 0 6950n 0 7000n 0 7050n 0 7100n 0 7150n 0
++ 7200n 0 7250n 0 7300n 0 7350n 0 7400n 0 7450n 0 7500n 0 7550n 0 7600n 0 7650n 0 7700n 0 7750n 0
++ 7800n 0 7850n 0 7900n 0 7950n 0 8000n 0
++ {1/fclk} 0) r=0 td={tfirst-20n}
 rstep step 0 1meg

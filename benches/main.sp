@@ -23,7 +23,7 @@ option method=gear reltol=1e-4 klu
 save v(CLK) v(LX) v(VIN) v(VOUT) v(VPUMP) i(lind) i(vctl) i(velec) i(vcdd) v(xdut.xhigh.g)
 + v(SEARCH) v(xdut.STROBE) v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
 tran 10u $&tstop 0 1m uic
-rusage totaltime
+shell python3 $ROOT/scripts/cpu_time.py
 wrdata main.dat v(CLK) v(LX) v(VIN) v(VOUT) v(VPUMP) i(lind) i(vctl) i(velec) i(vcdd) v(xdut.xhigh.g)
 + v(SEARCH) v(xdut.STROBE) v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
 .endc

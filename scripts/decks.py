@@ -14,10 +14,9 @@ def deck(title, conditions, body, fixture=True):
              f".include {os.environ['SIGNOFF_NETLIST']}",
              ".param " + " ".join(f"{name}={value:.6g}" for name, value in conditions.items())]
     if fixture:
-        text = open(os.path.join(ROOT, "benches", "converter.inc")).read()
-        lines.append(text.replace("$ROOT", ROOT))
+        lines.append(open(os.path.join(ROOT, "benches", "converter.inc")).read())
     lines += [body, ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines).replace("$ROOT", ROOT)
 
 
 def simulate(name, text):

@@ -70,7 +70,7 @@ option method=gear reltol=1e-4 klu
 save v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g) v(xdut.PH1)
 + @n.xdut.xlow.xn0.nsg13_hv_nmos[ids] v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
 tran 10u $&tstop 0 1m uic
-rusage totaltime
+shell python3 $ROOT/scripts/cpu_time.py
 wrdata eff.dat v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g) v(xdut.PH1)
 + @n.xdut.xlow.xn0.nsg13_hv_nmos[ids] v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
 .endc

@@ -5,6 +5,7 @@ Usage: measure.py BENCH [FILE]   (FILE defaults to $SIGNOFF_DIR/BENCH.dat)
 Bench conditions come from SIGNOFF_VDD and SIGNOFF_FCLK."""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -78,16 +79,13 @@ def search_figures(columns, vdd):
     if len(rises) == 0:
         raise wf.WaveformError("SEARCH never rises")
     rise = float(rises[-1])
-    before = [row for row in rows if row["start"] < rise]
     after = [row for row in rows if row["start"] > rise]
-    if not before:
-        raise wf.WaveformError("no cycle before SEARCH rises")
     if len(after) < 9:
         raise wf.WaveformError(f"{len(after)} cycles after SEARCH rises, fewer than 9")
     delays = strobe_delays(columns, after, vdd)
     return {
         "ioff_pct": 100 * worst_ratio(after[8:]),
-        "code_start": before[-1]["code"],
+        "code_start": wf.code(columns, rise - 1e-6, vdd),
         "code_found": after[-1]["code"],
         "strobe_delay_min_ns": 1e9 * min(delays),
         "strobe_delay_max_ns": 1e9 * max(delays),
@@ -119,6 +117,8 @@ def converter_figures(columns, vdd, fclk, held):
         "diode_ns": 1e9 * max(row["diode"] for row in rows),
         "lx_low_v": min(row["lx_low"] for row in rows),
         "lx_low_held_v": min(row["lx_low"] for row in rows[-held:]),
+        "lx_peak_held_v": max(row["lx_peak"] for row in rows[-held:]),
+        "diode_held_ns": 1e9 * max(row["diode"] for row in rows[-held:]),
         "vout_first_min_v": vout_first,
     }, rows
 
@@ -129,16 +129,16 @@ def report(figures):
 
 
 def cpu_seconds(directory, log="run.log"):
-    """Simulator time from the run's log, as ngspice's rusage printed it."""
+    """Simulator CPU time from the run's log, as scripts/cpu_time.py printed it."""
     path = os.path.join(directory, log)
     try:
         with open(path) as handle:
-            lines = [line for line in handle if "Total analysis time" in line or "Total elapsed time" in line]
+            values = re.findall(r"^cpu_seconds ([0-9.]+)\s*$", handle.read(), re.M)
     except OSError:
         raise wf.WaveformError(f"cannot read {path}")
-    if not lines:
+    if not values:
         raise wf.WaveformError(f"{path}: no simulator time")
-    return float(lines[-1].split("=")[1].split()[0])
+    return float(values[-1])
 
 
 def search_edges(columns, vdd):

@@ -12,8 +12,7 @@ import measure
 import waveform as wf
 from decks import deck, simulate
 
-HOLD_CYCLES = 2
-SEARCH_CYCLES = 11
+SEARCH_CYCLES = 10
 
 RUN = """
 * control supply ramps up, VPUMP from 0 V, the search logic as its RTL
@@ -22,8 +21,7 @@ xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP
 + READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL mb_converter
 xlogic READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL 0 search_rtl
 
-* SEARCH rises in the middle of the cycle after the start code has acted twice
-vsearch search0 0 pwl(0 0 PRELOAD {tfirst+(hold-0.5)/fclk} 0 {tfirst+(hold-0.5)/fclk+10n} {vdd})
+vsearch search0 0 pwl(0 0 @PWL@)
 .csparam tstop={tfirst+(hold+searching)/fclk-0.2m}
 .control
 set num_threads=1
@@ -34,22 +32,29 @@ option method=gear reltol=1e-4 klu
 save v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g) v(SEARCH) v(xdut.STROBE)
 + v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
 tran 10u $&tstop 0 1m uic
-rusage totaltime
-wrdata NAME.dat v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g) v(SEARCH) v(xdut.STROBE)
+shell python3 $ROOT/scripts/cpu_time.py
+wrdata @NAME@.dat v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g) v(SEARCH) v(xdut.STROBE)
 + v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
 .endc
 """
 
-# a first SEARCH window from 0.2 to 0.6 ms loads the preset code
-PRELOAD = "0.2m 0 {0.2m+10n} {vdd} 0.6m {vdd} {0.6m+10n} 0"
+# From code 0, the power-on reset's own, SEARCH rises before the first clock edge. For code 63 a
+# first SEARCH window loads it; the first cycle runs at 63, LEN falls at the falling clock edge,
+# and SEARCH rises again a quarter period later, once the header is off.
+SEARCH = {
+    0: (0, "{tsearch} 0 {tsearch+10n} {vdd}"),
+    63: (1, "0.2m 0 {0.2m+10n} {vdd} 0.6m {vdd} {0.6m+10n} 0 "
+            "{tfirst+0.75/fclk} 0 {tfirst+0.75/fclk+10n} {vdd}"),
+}
 
 
 def run(start):
     conditions = {name: measure.condition(name) for name in ("vdd", "vep", "relec", "lind", "resr", "fclk")}
-    conditions.update(tfirst=1e-3, tsearch=2.0, tcode=8, vout0=conditions["vdd"], hold=HOLD_CYCLES,
+    hold, search = SEARCH[start]
+    conditions.update(tfirst=1e-3, tsearch=0.5e-3, tcode=8, vout0=conditions["vdd"], hold=hold,
                       searching=SEARCH_CYCLES)
     name = f"zcs{start}"
-    body = RUN.replace("NAME", name).replace("PRELOAD", PRELOAD if start else "")
+    body = RUN.replace("@NAME@", name).replace("@PWL@", search)
     text = deck(f"mainboost zcs: search from code {start}", conditions, body)
     if start:
         text = text.replace("/build/cosim/zcs_search_cosim", f"/build/cosim/zcs_search_preset{start}")

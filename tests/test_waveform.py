@@ -143,3 +143,48 @@ class CodeTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SearchFiguresTest(unittest.TestCase):
+    """Twelve synthetic cycles, SEARCH rising in the second: the worst turn-off counts from the ninth after."""
+
+    PERIOD = 0.08
+
+    def columns(self, currents, rise_cycle=1.5):
+        parts = [pulse_cycle(k * self.PERIOD, 2e-3, 2.3e-6, current)
+                 for k, current in enumerate(currents)]
+        time = np.concatenate([p[0] for p in parts])
+        clock = np.zeros_like(time)
+        for k in range(len(currents)):
+            clock[(time >= k * self.PERIOD) & (time < k * self.PERIOD + 0.04)] = 0.9
+        columns = {"time": time, "i(lind)": np.concatenate([p[1] for p in parts]),
+                   "v(xdut.xhigh.g)": np.concatenate([p[2] for p in parts]),
+                   "v(vout)": np.full_like(time, 0.9), "v(lx)": np.full_like(time, 0.04),
+                   "v(clk)": clock, "v(search)": np.where(time > rise_cycle * self.PERIOD, 0.9, 0.0),
+                   "v(xdut.strobe)": np.zeros_like(time)}
+        for bit in range(6):
+            columns[f"v(xdut.c_{bit})"] = np.zeros_like(time)
+        # STROBE 10 ns after each turn-off
+        for k in range(len(currents)):
+            columns["v(xdut.strobe)"][(time > k * self.PERIOD + 2.3e-6 + 1e-8) & (time < k * self.PERIOD + 3e-3)] = 0.9
+        return columns
+
+    def test_counts_from_the_ninth_cycle(self):
+        # cycles 0 to 11; SEARCH rises in cycle 1, so cycles 2 to 10 are the first nine after it
+        currents = [-1.5e-3] * 10 + [2e-4, -1e-4]
+        figures = measure.search_figures(self.columns(currents), 0.9)
+        self.assertAlmostEqual(figures["ioff_pct"], 10.0, delta=0.1)
+
+    def test_worst_in_both_orders(self):
+        for tail in ((2e-4, -6e-4), (-6e-4, 2e-4)):
+            with self.subTest(tail=tail):
+                figures = measure.search_figures(self.columns([-1.5e-3] * 10 + list(tail)), 0.9)
+                self.assertAlmostEqual(figures["ioff_pct"], 30.0, delta=0.1)
+
+    def test_too_few_cycles_fail(self):
+        with self.assertRaises(wf.WaveformError):
+            measure.search_figures(self.columns([0.0] * 8), 0.9)
+
+    def test_search_never_rising_fails(self):
+        with self.assertRaises(wf.WaveformError):
+            measure.search_figures(self.columns([0.0] * 12, rise_cycle=20), 0.9)
