@@ -88,15 +88,15 @@ xq2b t2b T2GO VSS VSS sg13_hv_nmos w=1u l=0.45u
 xq2c q2 set VCTL VCTL sg13_hv_pmos w=4u l=0.4u
 xq2d t2b T2GO q2 VCTL sg13_hv_pmos w=4u l=0.4u
 
-* STROBE from P0's real turn-off, about 10 ns after P0OFF
+* STROBE from P0's real turn-off, a few ns after P0OFF
+* No added delay: with 0.3 mA left at turn-off the diode ends the current within some 30 ns
+* and LX falls back through VOUT, so a late STROBE reads a short t2 as a long one.
 xk1a stb T2DONE k1 VSS sg13_hv_nmos w=1u l=0.45u
 xk1b k1 P0OFF VSS VSS sg13_hv_nmos w=1u l=0.45u
 xk1c stb T2DONE VCTL VCTL sg13_hv_pmos w=2u l=0.4u
 xk1d stb P0OFF VCTL VCTL sg13_hv_pmos w=2u l=0.4u
-xrk stb str VSS rhigh w=0.5u l=10u
-xck str VSS cap_cmim w=8u l=8u
-xk2n stx str VSS VSS sg13_hv_nmos w=1u l=0.45u
-xk2p stx str VCTL VCTL sg13_hv_pmos w=2u l=0.4u
+xk2n stx stb VSS VSS sg13_hv_nmos w=1u l=0.45u
+xk2p stx stb VCTL VCTL sg13_hv_pmos w=2u l=0.4u
 xk3n sty stx VSS VSS sg13_hv_nmos w=1u l=0.45u
 xk3p sty stx VCTL VCTL sg13_hv_pmos w=2u l=0.4u
 xk4n STROBE sty VSS VSS sg13_hv_nmos w=2u l=0.45u

@@ -98,3 +98,14 @@ of the main bench at tt (2 cycles each).
   deck ran through (one scratch run, 200 µs). The reset is replaced by a level detector that trips during the VCTL ramp, where the
   steps are small anyway (below).
 
+
+## STROBE too late for a short t2
+
+The first whole-converter run to finish (main bench, tt, scratch copy) searched 32, 16, 8, 4, 2
+and ended the binary search at code 3, although code 4 had left +0.31 mA (15% of the peak) at
+P0's turn-off and needed a longer t2. STROBE came 28 ns after P0OFF, from the 2.6 ns RC and the
+slow inverter behind it. By then the body diode had already carried the remaining current to zero
+and LX was falling back through VOUT, so the comparator read "too long". The RC is gone and
+STROBE follows P0OFF through three inverters. The same scratch run then searched 32, 16, 8, 4, 6,
+7, 7 and tracked to code 9 and 10, with the current at turn-off within ±0.13 mA (6% of the peak)
+from the ninth cycle on.
