@@ -6,7 +6,7 @@ mainboost ctrl: power from VCTL over one held cycle
 vctl VCTL 0 pwl(0 0 10u {vdd})
 vsearch search0 0 0
 xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP mainboost
-.ic v(VPUMP)={1.9*vdd} v(xdut.xcore.VMAX)={1.9*vdd} v(xdut.xcore.xhigh.G)={1.9*vdd}
+.ic v(VOUT)={vdd} v(VPUMP)={1.9*vdd} v(xdut.xcore.VMAX)={1.9*vdd} v(xdut.xcore.xhigh.G)={1.9*vdd}
 .csparam tstop={tfirst+4/fclk-0.2m}
 .csparam from={tfirst+3/fclk-0.5m}
 .csparam period={1/fclk}
@@ -14,7 +14,7 @@ xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP mainboost
 .control
 set num_threads=1
 set numdgt=12
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-4 itl4=100 klu
 save v(VCTL) i(vctl) v(VPUMP)
 tran 10u $&tstop 0 1m uic
 let to = from + period

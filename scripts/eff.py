@@ -32,7 +32,7 @@ xt1 go done T1_0 T1_1 T1_2 T1_3 vctl 0 mb_t1gen
 cload done 0 10f
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-4 itl4=100 klu
 let code = 0
 while code < 16
   let bit = {vdd}*(code - 2*floor(code/2))
@@ -66,7 +66,7 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-4 itl4=100 klu
 save v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g) v(xdut.PH1)
 + @n.xdut.xlow.xn0.nsg13_hv_nmos[ids] v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
 tran 10u $&tstop 0 1m uic

@@ -91,13 +91,19 @@ of the main bench at tt (2 cycles each).
   outputs (`search_rtl` in the fixture). The standard cells stay in ctrl and in the search bench.
   ngspice lowers the truncation tolerance to 1 when any XSPICE device is present, which doubles
   the time points, so the decks set `xtrtol=7` to keep the usual value.
+- The kit's MOS models are OSDI devices, and ngspice hands an OSDI device the last Newton iterate
+  as its starting point. After a step is rejected for non-convergence, the next attempt starts
+  from the failed iterate instead of from the last accepted point, and often fails again down to
+  the minimum step. Such a rejection happens when a step of some tens of ns crosses N0's turn-off
+  or a regenerative switch. The fixture therefore places breakpoints every 50 ns for 8 µs after
+  each rising clock edge, and the decks raise the Newton limit of a time step to 100 iterations,
+  so that a large step converges instead of being rejected. With both, the main bench ran 8 to 20
+  whole cycles at tt in every scratch run (about 2,000 time points and 40 s a cycle); with 20 ns
+  breakpoints and the usual limit of 10 iterations one run still stopped in its second cycle.
 - The old power-on reset trips its Schmitt trigger from a slow RC node long after every other
-  node has settled. The solver then tries a step of some 30 µs across the trip, fails, and does not
-  recover at any smaller step in about half of the scratch runs; whether it recovers changed with
-  the saved vectors or the end time. With breakpoints every 1 µs through that window the same
-  deck ran through (one scratch run, 200 µs). The reset is replaced by a level detector that trips during the VCTL ramp, where the
-  steps are small anyway (below).
-
+  node has settled, so the step there is some 30 µs, and about half of the scratch runs stopped at
+  that trip. The reset is replaced by a level detector that trips during the VCTL ramp, where the
+  steps are small anyway.
 
 ## STROBE too late for a short t2
 
