@@ -61,19 +61,40 @@ rt3 t3 T1_3 10k
 * SEARCH through a real edge
 rsearch search0 SEARCH 1k
 
-* time-step aid, connected to nothing else: breakpoints every 50 ns for 8 us after each rising
-* clock edge. The kit's MOS models are OSDI devices, which restart Newton from the last failed
-* iterate after a rejected step. A step that grows past N0's turn-off or P0's edges then often
-* fails down to the minimum step, so the step is held to 50 ns while the switches move.
+* time-step aid, connected to nothing else: breakpoints after each rising clock edge, every
+* 10 ns from 1.5 to 4.5 us, where N0 turns off and P0 conducts at every corner, and every 50 ns
+* elsewhere up to 8 us. The kit's MOS models are OSDI devices, which restart Newton from the last
+* failed iterate after a rejected step, so a step that grows across a switching edge often fails
+* down to the minimum step. The aid keeps the steps short where the switches move.
 vstep step 0 pwl(
 + 0n 0 50n 0 100n 0 150n 0 200n 0 250n 0 300n 0 350n 0 400n 0 450n 0 500n 0 550n 0
 + 600n 0 650n 0 700n 0 750n 0 800n 0 850n 0 900n 0 950n 0 1000n 0 1050n 0 1100n 0 1150n 0
-+ 1200n 0 1250n 0 1300n 0 1350n 0 1400n 0 1450n 0 1500n 0 1550n 0 1600n 0 1650n 0 1700n 0 1750n 0
-+ 1800n 0 1850n 0 1900n 0 1950n 0 2000n 0 2050n 0 2100n 0 2150n 0 2200n 0 2250n 0 2300n 0 2350n 0
-+ 2400n 0 2450n 0 2500n 0 2550n 0 2600n 0 2650n 0 2700n 0 2750n 0 2800n 0 2850n 0 2900n 0 2950n 0
-+ 3000n 0 3050n 0 3100n 0 3150n 0 3200n 0 3250n 0 3300n 0 3350n 0 3400n 0 3450n 0 3500n 0 3550n 0
-+ 3600n 0 3650n 0 3700n 0 3750n 0 3800n 0 3850n 0 3900n 0 3950n 0 4000n 0 4050n 0 4100n 0 4150n 0
-+ 4200n 0 4250n 0 4300n 0 4350n 0 4400n 0 4450n 0 4500n 0 4550n 0 4600n 0 4650n 0 4700n 0 4750n 0
++ 1200n 0 1250n 0 1300n 0 1350n 0 1400n 0 1450n 0 1500n 0 1510n 0 1520n 0 1530n 0 1540n 0 1550n 0
++ 1560n 0 1570n 0 1580n 0 1590n 0 1600n 0 1610n 0 1620n 0 1630n 0 1640n 0 1650n 0 1660n 0 1670n 0
++ 1680n 0 1690n 0 1700n 0 1710n 0 1720n 0 1730n 0 1740n 0 1750n 0 1760n 0 1770n 0 1780n 0 1790n 0
++ 1800n 0 1810n 0 1820n 0 1830n 0 1840n 0 1850n 0 1860n 0 1870n 0 1880n 0 1890n 0 1900n 0 1910n 0
++ 1920n 0 1930n 0 1940n 0 1950n 0 1960n 0 1970n 0 1980n 0 1990n 0 2000n 0 2010n 0 2020n 0 2030n 0
++ 2040n 0 2050n 0 2060n 0 2070n 0 2080n 0 2090n 0 2100n 0 2110n 0 2120n 0 2130n 0 2140n 0 2150n 0
++ 2160n 0 2170n 0 2180n 0 2190n 0 2200n 0 2210n 0 2220n 0 2230n 0 2240n 0 2250n 0 2260n 0 2270n 0
++ 2280n 0 2290n 0 2300n 0 2310n 0 2320n 0 2330n 0 2340n 0 2350n 0 2360n 0 2370n 0 2380n 0 2390n 0
++ 2400n 0 2410n 0 2420n 0 2430n 0 2440n 0 2450n 0 2460n 0 2470n 0 2480n 0 2490n 0 2500n 0 2510n 0
++ 2520n 0 2530n 0 2540n 0 2550n 0 2560n 0 2570n 0 2580n 0 2590n 0 2600n 0 2610n 0 2620n 0 2630n 0
++ 2640n 0 2650n 0 2660n 0 2670n 0 2680n 0 2690n 0 2700n 0 2710n 0 2720n 0 2730n 0 2740n 0 2750n 0
++ 2760n 0 2770n 0 2780n 0 2790n 0 2800n 0 2810n 0 2820n 0 2830n 0 2840n 0 2850n 0 2860n 0 2870n 0
++ 2880n 0 2890n 0 2900n 0 2910n 0 2920n 0 2930n 0 2940n 0 2950n 0 2960n 0 2970n 0 2980n 0 2990n 0
++ 3000n 0 3010n 0 3020n 0 3030n 0 3040n 0 3050n 0 3060n 0 3070n 0 3080n 0 3090n 0 3100n 0 3110n 0
++ 3120n 0 3130n 0 3140n 0 3150n 0 3160n 0 3170n 0 3180n 0 3190n 0 3200n 0 3210n 0 3220n 0 3230n 0
++ 3240n 0 3250n 0 3260n 0 3270n 0 3280n 0 3290n 0 3300n 0 3310n 0 3320n 0 3330n 0 3340n 0 3350n 0
++ 3360n 0 3370n 0 3380n 0 3390n 0 3400n 0 3410n 0 3420n 0 3430n 0 3440n 0 3450n 0 3460n 0 3470n 0
++ 3480n 0 3490n 0 3500n 0 3510n 0 3520n 0 3530n 0 3540n 0 3550n 0 3560n 0 3570n 0 3580n 0 3590n 0
++ 3600n 0 3610n 0 3620n 0 3630n 0 3640n 0 3650n 0 3660n 0 3670n 0 3680n 0 3690n 0 3700n 0 3710n 0
++ 3720n 0 3730n 0 3740n 0 3750n 0 3760n 0 3770n 0 3780n 0 3790n 0 3800n 0 3810n 0 3820n 0 3830n 0
++ 3840n 0 3850n 0 3860n 0 3870n 0 3880n 0 3890n 0 3900n 0 3910n 0 3920n 0 3930n 0 3940n 0 3950n 0
++ 3960n 0 3970n 0 3980n 0 3990n 0 4000n 0 4010n 0 4020n 0 4030n 0 4040n 0 4050n 0 4060n 0 4070n 0
++ 4080n 0 4090n 0 4100n 0 4110n 0 4120n 0 4130n 0 4140n 0 4150n 0 4160n 0 4170n 0 4180n 0 4190n 0
++ 4200n 0 4210n 0 4220n 0 4230n 0 4240n 0 4250n 0 4260n 0 4270n 0 4280n 0 4290n 0 4300n 0 4310n 0
++ 4320n 0 4330n 0 4340n 0 4350n 0 4360n 0 4370n 0 4380n 0 4390n 0 4400n 0 4410n 0 4420n 0 4430n 0
++ 4440n 0 4450n 0 4460n 0 4470n 0 4480n 0 4490n 0 4500n 0 4550n 0 4600n 0 4650n 0 4700n 0 4750n 0
 + 4800n 0 4850n 0 4900n 0 4950n 0 5000n 0 5050n 0 5100n 0 5150n 0 5200n 0 5250n 0 5300n 0 5350n 0
 + 5400n 0 5450n 0 5500n 0 5550n 0 5600n 0 5650n 0 5700n 0 5750n 0 5800n 0 5850n 0 5900n 0 5950n 0
 + 6000n 0 6050n 0 6100n 0 6150n 0 6200n 0 6250n 0 6300n 0 6350n 0 6400n 0 6450n 0 6500n 0 6550n 0
@@ -82,3 +103,9 @@ vstep step 0 pwl(
 + 7800n 0 7850n 0 7900n 0 7950n 0 8000n 0
 + {1/fclk} 0) r=0 td={tfirst-20n}
 rstep step 0 1meg
+
+* second aid: breakpoints every 1 us from 20 us to 1 ms after VCTL starts. The power-on reset
+* settles at picoamperes some 0.1 to 1 ms after the ramp, and its switch would otherwise fall in
+* a quiet stretch where the step has grown to tens of us.
+vpor por 0 pulse(0 1m 20u 1n 1n 0.5u 1u 980)
+rpor por 0 1meg
