@@ -17,7 +17,11 @@ vb2 t1_2 0 0
 vb3 t1_3 0 0
 
 xdut go done t1_0 t1_1 t1_2 t1_3 vctl 0 mb_t1gen
-cload done 0 5f
+
+* DONE load: the sequencer's gates on T1DONE and the top-level wire
+xld1 0 done 0 0 sg13_hv_nmos w=4u l=0.45u
+xld2 vdrv done vdrv vdrv sg13_hv_pmos w=8u l=0.4u
+cwire done 0 10f
 
 * reads back the simulation temperature
 btemp tsense 0 v=temper
@@ -40,6 +44,8 @@ let const.tcorner = v(tsense)
 let const.vs = const.vcorner
 
 * pass 1 at the corner, pass 2 at 0.9 V and 27 C
+* Keep the 5 ns step. With 20 ns steps the run latch was seen to flip in a single Newton solve
+* before TRIP2 rose (ff, 0 C, 1.1 V, code 15), which gives a t1 that is too short.
 foreach pass 1 2
   if $pass = 2
     let const.vs = 0.9
@@ -62,7 +68,7 @@ foreach pass 1 2
           alter vb2 dc=$&bit
           let bit = $b3*level
           alter vb3 dc=$&bit
-          tran 5n 15u
+          tran 5n 12u
           let half = const.vs/2
           let tgo = -1
           let tdone = -1
@@ -75,12 +81,13 @@ foreach pass 1 2
           let t1 = tdone - tgo
           if $pass = 1
             let const.t1c[const.code] = t1
-            if const.code = 0
-              meas tran charge integ i(vctl) from=0 to=15u
-              let const.energy = -charge*const.vs
-            end
           else
             let const.t1r[const.code] = t1
+            if const.code = 0
+              let charge = 0
+              meas tran charge integ i(vctl) from=0 to=12u
+              let const.energy = -charge*const.vs
+            end
           end
         end
       end
@@ -101,15 +108,29 @@ while n < 16
   echo "code $&n: t1 $&tc us, at 0.9 V and 27 C $&tr us"
   let n = n + 1
 end
+
+* figures, energy from the longest code at 0.9 V and 27 C
 if nfail = 0
   let drift = 100*vecmax(abs(t1c/t1r - 1))
-  let longest = t1c[0]*1e6
-  let shortest = t1c[15]*1e6
+  let longest = vecmax(t1c)*1e6
+  let shortest = vecmin(t1c)*1e6
+  let ratio = (t1c[0]/t1c[15])^(1/15)
+  let steps = vector(15)
+  let n = 0
+  while n < 15
+    let steps[n] = t1c[n]/t1c[n+1]
+    let n = n + 1
+  end
+  let spread = 100*vecmax(abs(steps/ratio - 1))
   let epj = energy*1e12
+  let ppw = energy*12.8*1e12
   echo "drift_pct = $&drift"
-  echo "t1_long_us = $&longest"
-  echo "t1_short_us = $&shortest"
+  echo "t1_min_us = $&shortest"
+  echo "t1_max_us = $&longest"
+  echo "step_ratio = $&ratio"
+  echo "step_spread_pct = $&spread"
   echo "energy_pj = $&epj"
+  echo "power_pw = $&ppw"
 else
   echo "t1 bench: $&nfail measurements missed, no figures printed"
 end

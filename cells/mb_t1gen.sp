@@ -20,8 +20,6 @@ xgi2p GOI GOB VCTL VCTL sg13_hv_pmos w=2u l=0.45u
 * arming latch, set once the comparator has settled below the threshold
 xt2n TRIP2B TRIP2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xt2p TRIP2B TRIP2 VCTL VCTL sg13_hv_pmos w=1u l=0.45u
-xt2sn TRIP2S TRIP2B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xt2sp TRIP2S TRIP2B VCTL VCTL sg13_hv_pmos w=1u l=0.45u
 xt1an T1A TRIP1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xt1ap T1A TRIP1 VCTL VCTL sg13_hv_pmos w=1u l=0.45u
 xt1sn T1S T1A VSS VSS sg13_hv_nmos w=0.5u l=0.45u
@@ -38,57 +36,79 @@ xarn ARM ARMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xarp ARM ARMB VCTL VCTL sg13_hv_pmos w=1u l=0.45u
 
 * run latch, DONE = GO and ((TRIP2 and ARM) or DONE)
-xl1n1 DONEB GOI l1 VSS sg13_hv_nmos w=1u l=0.45u
-xl1n2 l1 TRIP2S l2 VSS sg13_hv_nmos w=1u l=0.45u
-xl1n3 l2 ARM VSS VSS sg13_hv_nmos w=1u l=0.45u
-xl1n4 l1 DONE VSS VSS sg13_hv_nmos w=1u l=0.45u
+* TRIP2 arrives last, so its device sits next to DONEB. The stack and the output stage are
+* wide because hv gates at 0.8 V and 0 C are three times slower than at 0.9 V and 27 C.
+xl1n1 DONEB TRIP2 l2 VSS sg13_hv_nmos w=2u l=0.45u
+xl1n2 l2 ARM l1 VSS sg13_hv_nmos w=2u l=0.45u
+xl1n3 l1 GOI VSS VSS sg13_hv_nmos w=2u l=0.45u
+xl1n4 DONEB DONE l1 VSS sg13_hv_nmos w=1u l=0.45u
 xl1p1 DONEB GOI VCTL VCTL sg13_hv_pmos w=1u l=0.45u
 xl1p2 DONEB DONE l1p VCTL sg13_hv_pmos w=1u l=0.45u
-xl1p3 l1p TRIP2S VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xl1p3 l1p TRIP2 VCTL VCTL sg13_hv_pmos w=1u l=0.45u
 xl1p4 l1p ARM VCTL VCTL sg13_hv_pmos w=1u l=0.45u
-xdon DONE DONEB VSS VSS sg13_hv_nmos w=1u l=0.45u
-xdop DONE DONEB VCTL VCTL sg13_hv_pmos w=2u l=0.45u
+xdon DONE DONEB VSS VSS sg13_hv_nmos w=3u l=0.45u
+xdop DONE DONEB VCTL VCTL sg13_hv_pmos w=6u l=0.45u
 
 * enable, taken from DONE so that the comparator is reset only after the latch has closed
+* GO drives the NAND itself, one gate from GO to the header, to keep the start delay short
 xdbn DB2 DONE VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xdbp DB2 DONE VCTL VCTL sg13_hv_pmos w=1u l=0.45u
-xl3n1 ENB GOI l3 VSS sg13_hv_nmos w=2u l=0.45u
-xl3n2 l3 DB2 VSS VSS sg13_hv_nmos w=2u l=0.45u
-xl3p1 ENB GOI VCTL VCTL sg13_hv_pmos w=0.5u l=0.45u
-xl3p2 ENB DB2 VCTL VCTL sg13_hv_pmos w=0.5u l=0.45u
+xl3n1 ENB GO l3 VSS sg13_hv_nmos w=4u l=0.45u
+xl3n2 l3 DB2 VSS VSS sg13_hv_nmos w=4u l=0.45u
+xl3p1 ENB GO VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xl3p2 ENB DB2 VCTL VCTL sg13_hv_pmos w=1u l=0.45u
 
-* header
-xhead VR ENB VCTL VCTL sg13_hv_pmos w=5u l=0.45u ng=2
+* header, 20 um so that VR stays within 6 mV of VCTL at ss, 0 C and 0.8 V
+xhead VR ENB VCTL VCTL sg13_hv_pmos w=20u l=0.45u ng=4
 
-* ramp resistor, trim segments at the VR end
-xre VR r1 VSS rhigh w=0.5u l=12.21u
-xra r1 r2 VSS rhigh w=0.5u l=45.86u
-xrb r2 r3 VSS rhigh w=0.5u l=97.63u
-xrm r3 r4 VSS rhigh w=0.5u l=299.07u
-xrp r4 RAMP VSS rppd w=0.5u l=377.60u
-xsw0 VR TB0 r1 VCTL sg13_hv_pmos w=5u l=0.45u ng=2
-xsw1 VR TB1 r1 VCTL sg13_hv_pmos w=5u l=0.45u ng=2
-xswa r1 TB0 r2 VCTL sg13_hv_pmos w=5u l=0.45u ng=2
-xswb r2 TB1 r3 VCTL sg13_hv_pmos w=5u l=0.45u ng=2
+* ramp resistor, rppd with a rhigh share that cancels its temperature coefficient
+* rhigh is about 7% of every trim level (-2300 ppm/K against +170 ppm/K for rppd), so each
+* segment that a trim bit removes carries its own share. The short top segment is rppd only.
+xre VR r1 VSS rppd w=0.5u l=73.80u
+xrah r1 ra VSS rhigh w=0.5u l=3.84u
+xra ra r2 VSS rppd w=0.5u l=224.02u
+xrbh r2 rb VSS rhigh w=0.5u l=6.51u
+xrb rb r3 VSS rppd w=0.5u l=505.35u
+xrmh r3 rm VSS rhigh w=0.5u l=25.34u
+xrm1 rm rn VSS rppd w=0.5u l=983.45u
+xrm2 rn RAMP VSS rppd w=0.5u l=983.45u
+* lv switches, about 2 kohm at ss, 0 C and 0.8 V, where an hv pmos of the same width has 22 kohm
+xsw0 VR TB0 r1 VCTL sg13_lv_pmos w=5u l=0.25u
+xsw1 VR TB1 r1 VCTL sg13_lv_pmos w=5u l=0.25u
+xswa r1 TB0 r2 VCTL sg13_lv_pmos w=5u l=0.25u
+xswb r2 TB1 r3 VCTL sg13_lv_pmos w=5u l=0.25u
 
 * ramp capacitors
-xcm RAMP VSS cap_cmim w=24.24u l=24.24u
-xcx RAMP bx cap_cmim w=19.70u l=19.70u
-xcy RAMP by cap_cmim w=31.84u l=31.84u
-xcz RAMP bz cap_cmim w=24.80u l=24.80u
-xswx bx TB2 VSS VSS sg13_hv_nmos w=2u l=0.45u
-xswy by TB3 VSS VSS sg13_hv_nmos w=4u l=0.45u
-xswz1 bz TB2 bz2 VSS sg13_hv_nmos w=4u l=0.45u
-xswz2 bz2 TB3 VSS VSS sg13_hv_nmos w=4u l=0.45u
+xcm RAMP VSS cap_cmim w=24.23u l=24.23u
+xcx RAMP bx cap_cmim w=20.55u l=20.55u
+xcy RAMP by cap_cmim w=33.17u l=33.17u
+xcz RAMP bz cap_cmim w=25.82u l=25.82u
+* switch widths hold on-resistance times capacitance near 10 ns at ss, 0 C and 0.8 V
+xswx bx TB2 VSS VSS sg13_hv_nmos w=4u l=0.45u
+xswy by TB3 VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
+xswz bz ZS VSS VSS sg13_hv_nmos w=6u l=0.45u
+
+* cz is in only for T1_2 = T1_3 = 0, so one switch takes a NOR of the two bits
+xzn2 ZS T1_2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xzn3 ZS T1_3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xzp2 zp T1_2 VCTL VCTL sg13_hv_pmos w=1u l=0.45u
+xzp3 ZS T1_3 zp VCTL sg13_hv_pmos w=1u l=0.45u
+
+* an unselected capacitor is shorted across, so its bottom plate follows RAMP and never floats
+xhx bx T1_2 RAMP VSS sg13_hv_nmos w=0.5u l=0.45u
+xhy by T1_3 RAMP VSS sg13_hv_nmos w=0.5u l=0.45u
+xhz2 bz T1_2 RAMP VSS sg13_hv_nmos w=0.5u l=0.45u
+xhz3 bz T1_3 RAMP VSS sg13_hv_nmos w=0.5u l=0.45u
 xrr RAMP ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * threshold, resistive divider of VR
 xrdt VR REF VSS rhigh w=0.5u l=560.01u
 xrdb REF VSS VSS rhigh w=0.5u l=961.83u
 
-* comparator
-xma PA RAMP TAIL VSS sg13_lv_nmos w=1u l=0.5u
-xmb PB REF TAIL VSS sg13_lv_nmos w=1u l=0.5u
+* comparator, wide input pair for a low VGS and more headroom on the tail resistors
+* The short codes add tail current, so the delay stays under 4% of t1 at every code and corner.
+xma PA RAMP TAIL VSS sg13_lv_nmos w=2u l=0.5u
+xmb PB REF TAIL VSS sg13_lv_nmos w=2u l=0.5u
 xrt TAIL VSS VSS rhigh w=0.5u l=405.77u
 xrt2 TAIL t2 VSS rhigh w=0.5u l=507.24u
 xrt3 TAIL t3 VSS rhigh w=0.5u l=184.38u
@@ -106,8 +126,11 @@ xtr TRIP ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xpb3 TRIP1 PB VR VR sg13_lv_pmos w=0.5u l=0.5u
 xm6 TRIP1 TRIP VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xtr1 TRIP1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xi2n TRIP2 TRIP1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xi2p TRIP2 TRIP1 VR VR sg13_lv_pmos w=0.5u l=0.13u
+
+* output, held low while the header is off so that it never fights the reset
+xi2n TRIP2 TRIP1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xi2p TRIP2 TRIP1 i2 VR sg13_lv_pmos w=2u l=0.13u
+xi2e i2 ENB VR VR sg13_lv_pmos w=2u l=0.13u
 xtr2 TRIP2 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * wire load estimate
@@ -118,7 +141,7 @@ cw4 DONE VSS 1.5f
 cw5 DB2 VSS 1.2f
 cw6 l3 VSS 1f
 cw7 T1A VSS 1.2f
-cw8 TRIP2S VSS 1.2f
+cw8 TRIP2B VSS 1.2f
 cw9 T1S VSS 1.2f
 cw10 RAMP VSS 3f
 cw11 REF VSS 2f
@@ -136,9 +159,11 @@ cw22 ARMB VSS 1.2f
 cw23 a1 VSS 1f
 cw24 a2 VSS 1f
 cw25 a1p VSS 1f
-cw26 TRIP2B VSS 1.2f
-cw27 l2 VSS 1f
-cw28 ARM VSS 1.5f
-cw29 TRIP1 VSS 1f
-cw30 TRIP2 VSS 1.2f
+cw26 l2 VSS 1f
+cw27 ARM VSS 1.5f
+cw28 TRIP1 VSS 1f
+cw29 TRIP2 VSS 1.5f
+cw30 i2 VSS 0.5f
+cw31 ZS VSS 1f
+cw32 zp VSS 0.5f
 .ends mb_t1gen
