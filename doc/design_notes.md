@@ -92,3 +92,72 @@ track, and main at ff_hot) stop at their first time point; main at tt, which ram
 into its first cycle. This is open: the benches main, net, zcs, eff, ctrl and track run in CI
 (`signoff run`, 22 minutes in all on this machine) and their rows stay pending until the cause is
 found.
+
+## t1 drift at the slow, cold corner
+
+The first t1 generator missed the drift row at ss_cold, 0 °C and 0.8 V (12.9% against the
+specification's 10%). We found four causes in scratch runs of the old cell with the t1 bench's
+stimulus, comparing ss at 0.8 V and 0 °C against ss at 0.9 V and 27 °C.
+
+- The ramp resistor was mostly rhigh, so RC alone moved by about +5.4%.
+- The hv pmos trim switches in series with the ramp resistor rise from about 10 kΩ to 22 kΩ (device
+  table). Code 0, which uses none of them, moved +6.4%, while code 3 moved +8.5% and code 15 +11.0%.
+- The time from RAMP crossing REF to DONE grew from 38 ns to 68 ns at code 15, and about 33 ns of
+  that was the four hv gates from TRIP2 to DONE, which are three times slower at 0.8 V and 0 °C.
+- The start was slow as well. In a first version of the new cell, whose enable gate was still driven
+  from the GO buffer, VR reached 95% of VCTL 43 ns after GO at 0.8 V and 0 °C, against 16 ns at 0.9
+  V and 27 °C.
+
+The ramp resistor is now rppd (+170 ppm/K) with about 7% rhigh (−2300 ppm/K) by resistance, and
+every trim segment carries its own rhigh share, so all four resistor levels keep the same mix. That
+makes about 2770 µm of 0.5 µm rppd, some 2800 µm² as a serpentine, which is close to the area of the
+ramp capacitors. The threshold divider and the comparator's tail stay rhigh, because the divider's
+ratio does not depend on temperature and the tail only sets the comparator's speed. The trim
+switches are lv pmos (about 2 kΩ at ss, 0 °C, 0.8 V). They sit in the headered VR domain, which is
+at 0 V while the generator is idle, so they cannot leak then. The enable NAND takes GO directly, the header is 20 µm
+wide, and TRIP2 drives the run latch directly, with the device next to DONEB. The output inverter
+has an ENB device in its pull-up, so it does not fight the reset device while VR collapses. The
+input pair is twice as wide, which leaves more headroom on the tail resistors. The comparator's tail
+still runs on about 1.5 times less current at ss, 0 °C and 0.8 V than at 0.9 V and 27 °C, but the
+whole delay from RAMP crossing REF to DONE is now 47 ns at code 15 in that case (3.4% of t1) against
+31 ns at 0.9 V and 27 °C.
+
+The t1 bench (`signoff sim signoff/mainboost.toml t1`) gives these figures with the new cell.
+
+| corner | drift, 0 °C 0.8 V | 0 °C 1.1 V | 60 °C 0.8 V | 60 °C 1.1 V | t1 over the four runs |
+|---|---|---|---|---|---|
+| tt | 1.25% | 0.60% | 0.64% | 0.78% | 1.11 to 6.70 µs |
+| ss_cold | 2.36% | 0.86% | 1.03% | 1.19% | 1.35 to 8.20 µs |
+| ff_hot | 0.71% | 0.48% | 0.48% | 0.48% | 0.90 to 5.36 µs |
+
+At tt, 0.9 V and 27 °C, t1 runs from 1.122 µs (code 15) to 6.668 µs (code 0) with code 8 at 2.594
+µs. The mean step ratio is 1.125 to 1.127 in every run, and no single step departs from it by more
+than 1.9%. Code 0 draws 6.66 pJ at tt, 0.9 V and 27 °C, which is 85 pW at the 12.8 Hz clock. Note
+that rppd spreads much less over the process than rhigh, so t1 now scales by about 0.80 at ff_hot
+and 1.22 at ss_cold instead of 0.63 and 1.46. The span still contains 1.67 to 4.15 µs at every
+corner.
+
+## t1 bench stop at ff_hot, 0 °C and 1.1 V
+
+With the old cell the bench stopped with "timestep too small" at code 10, as TRIP1 fell and the lv
+inverter behind it started to drive TRIP2. A scratch run of the same case passed when the inverter
+had 0.5 µm channels, and again with 10 fF on TRIP2, so we take it for a solver stall at a fast edge
+rather than a circuit fault. The first version of the new cell stopped the same way at tt, 0 °C, 1.1
+V and code 15. There, any one of four changes removed the stop: 1 GΩ resistors that defined the node
+between the two series cz switches and the unselected bottom plates, 10 fF on TRIP2, 5 fF on TRIP1,
+or 0.5 µm channels in the output inverter. We could not single out a cause, so we removed the nodes
+that floated for the whole run. Each unselected ramp capacitor is now shorted across by a small
+switch, so its bottom plate follows RAMP, and cz has one switch driven by a NOR of T1_2 and T1_3
+instead of two in series. With these changes all twelve runs of the t1 bench (three corners, four
+supply and temperature pairs, 32 transients each) ran through with the project's settings
+(`method=gear reltol=1e-4`) and no option of the bench's own. The whole-converter runs should still
+expect this kind of stall at the t1 trip, since a small change was enough to bring it back here.
+
+## Run latch flipped by a coarse time step
+
+To save run time we tried the t1 bench with a 20 ns print step. At ff_hot, 0 °C and 1.1 V, codes 14
+and 15 then ended 24 and 17 ns early. In the saved waveform of code 15, DONE rose in a single 2 ns
+step while TRIP2 stayed at 0 V, so the solver had put the run latch into its other stable state.
+With 5 ns and 10 ns steps the same runs agree within 0.02%. The bench therefore keeps its 5 ns step.
+Whole-converter runs that take long steps during t1 can meet the same flip, so they should limit the
+step while GO is high, or check that DONE rises only after TRIP2.
