@@ -2,10 +2,6 @@
 .subckt mb_t1gen GO DONE T1_0 T1_1 T1_2 T1_3 VCTL VSS
 
 * trim bit inverters
-xti0n TB0 T1_0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xti0p TB0 T1_0 VCTL VCTL sg13_hv_pmos w=0.5u l=0.45u
-xti1n TB1 T1_1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xti1p TB1 T1_1 VCTL VCTL sg13_hv_pmos w=0.5u l=0.45u
 xti2n TB2 T1_2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xti2p TB2 T1_2 VCTL VCTL sg13_hv_pmos w=0.5u l=0.45u
 xti3n TB3 T1_3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
@@ -73,10 +69,18 @@ xrmh r3 rm VSS rhigh w=0.5u l=25.34u
 xrm1 rm rn VSS rppd w=0.5u l=983.45u
 xrm2 rn RAMP VSS rppd w=0.5u l=983.45u
 * lv switches, about 2 kohm at ss, 0 C and 0.8 V, where an hv pmos of the same width has 22 kohm
-xsw0 VR TB0 r1 VCTL sg13_lv_pmos w=5u l=0.25u
-xsw1 VR TB1 r1 VCTL sg13_lv_pmos w=5u l=0.25u
-xswa r1 TB0 r2 VCTL sg13_lv_pmos w=5u l=0.25u
-xswb r2 TB1 r3 VCTL sg13_lv_pmos w=5u l=0.25u
+* Their wells and gate drivers are on VR, and their gates are held low while the header is off.
+* A gate at VCTL over a channel at 0 V leaked about 20 pA through the thin oxide (tt, 27 C).
+xti0n TB0 T1_0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xti0p TB0 T1_0 VR VR sg13_hv_pmos w=0.5u l=0.45u
+xti0r TB0 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xti1n TB1 T1_1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xti1p TB1 T1_1 VR VR sg13_hv_pmos w=0.5u l=0.45u
+xti1r TB1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xsw0 VR TB0 r1 VR sg13_lv_pmos w=5u l=0.25u
+xsw1 VR TB1 r1 VR sg13_lv_pmos w=5u l=0.25u
+xswa r1 TB0 r2 VR sg13_lv_pmos w=5u l=0.25u
+xswb r2 TB1 r3 VR sg13_lv_pmos w=5u l=0.25u
 
 * ramp capacitors
 xcm RAMP VSS cap_cmim w=24.23u l=24.23u
@@ -128,9 +132,10 @@ xm6 TRIP1 TRIP VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xtr1 TRIP1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * output, held low while the header is off so that it never fights the reset
+* The enable device is hv, because an lv gate at VCTL over a well at 0 V leaks through its oxide.
 xi2n TRIP2 TRIP1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xi2p TRIP2 TRIP1 i2 VR sg13_lv_pmos w=2u l=0.13u
-xi2e i2 ENB VR VR sg13_lv_pmos w=2u l=0.13u
+xi2e i2 ENB VR VR sg13_hv_pmos w=4u l=0.45u
 xtr2 TRIP2 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * wire load estimate
@@ -166,4 +171,6 @@ cw29 TRIP2 VSS 1.5f
 cw30 i2 VSS 0.5f
 cw31 ZS VSS 1f
 cw32 zp VSS 0.5f
+cw33 TB0 VSS 1f
+cw34 TB1 VSS 1f
 .ends mb_t1gen

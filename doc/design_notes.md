@@ -113,26 +113,29 @@ every trim segment carries its own rhigh share, so all four resistor levels keep
 makes about 2770 µm of 0.5 µm rppd, some 2800 µm² as a serpentine, which is close to the area of the
 ramp capacitors. The threshold divider and the comparator's tail stay rhigh, because the divider's
 ratio does not depend on temperature and the tail only sets the comparator's speed. The trim
-switches are lv pmos (about 2 kΩ at ss, 0 °C, 0.8 V). They sit in the headered VR domain, which is
-at 0 V while the generator is idle, so they cannot leak then. The enable NAND takes GO directly, the header is 20 µm
-wide, and TRIP2 drives the run latch directly, with the device next to DONEB. The output inverter
-has an ENB device in its pull-up, so it does not fight the reset device while VR collapses. The
-input pair is twice as wide, which leaves more headroom on the tail resistors. The comparator's tail
-still runs on about 1.5 times less current at ss, 0 °C and 0.8 V than at 0.9 V and 27 °C, but the
-whole delay from RAMP crossing REF to DONE is now 47 ns at code 15 in that case (3.4% of t1) against
-31 ns at 0.9 V and 27 °C.
+switches are lv pmos (about 2 kΩ at ss, 0 °C, 0.8 V). Their wells and gate drivers are on VR, and
+their gates are held low while the header is off. In a first version their gates sat at VCTL over a
+channel at 0 V between runs, and the cell then drew 24 pA from VCTL while idle (scratch transient
+with GO low, code 4, tt, 0.9 V, 27 °C) against 0.9 pA for the old cell, through the thin gate oxide.
+It now idles at 1.7 pA. The enable NAND takes GO directly, the header is 20 µm wide, and TRIP2
+drives the run latch directly, with the device next to DONEB. The output inverter has an hv ENB
+device in its pull-up, so it does not fight the reset device while VR collapses. The input pair is
+twice as wide, which leaves more headroom on the tail resistors. The comparator's tail still runs on
+about 1.5 times less current at ss, 0 °C and 0.8 V than at 0.9 V and 27 °C, but the whole delay from
+RAMP crossing REF to DONE is now 49 ns at code 15 in that case (3.5% of t1) against 32 ns at 0.9 V
+and 27 °C.
 
 The t1 bench (`signoff sim signoff/mainboost.toml t1`) gives these figures with the new cell.
 
 | corner | drift, 0 °C 0.8 V | 0 °C 1.1 V | 60 °C 0.8 V | 60 °C 1.1 V | t1 over the four runs |
 |---|---|---|---|---|---|
-| tt | 1.25% | 0.60% | 0.64% | 0.78% | 1.11 to 6.70 µs |
-| ss_cold | 2.36% | 0.86% | 1.03% | 1.19% | 1.35 to 8.20 µs |
-| ff_hot | 0.71% | 0.48% | 0.48% | 0.48% | 0.90 to 5.36 µs |
+| tt | 1.30% | 0.62% | 0.68% | 0.79% | 1.11 to 6.69 µs |
+| ss_cold | 2.52% | 0.91% | 1.12% | 1.23% | 1.35 to 8.19 µs |
+| ff_hot | 0.73% | 0.50% | 0.50% | 0.49% | 0.90 to 5.36 µs |
 
-At tt, 0.9 V and 27 °C, t1 runs from 1.122 µs (code 15) to 6.668 µs (code 0) with code 8 at 2.594
+At tt, 0.9 V and 27 °C, t1 runs from 1.123 µs (code 15) to 6.666 µs (code 0) with code 8 at 2.592
 µs. The mean step ratio is 1.125 to 1.127 in every run, and no single step departs from it by more
-than 1.9%. Code 0 draws 6.66 pJ at tt, 0.9 V and 27 °C, which is 85 pW at the 12.8 Hz clock. Note
+than 1.7%. Code 0 draws 6.64 pJ at tt, 0.9 V and 27 °C, which is 85 pW at the 12.8 Hz clock. Note
 that rppd spreads much less over the process than rhigh, so t1 now scales by about 0.80 at ff_hot
 and 1.22 at ss_cold instead of 0.63 and 1.46. The span still contains 1.67 to 4.15 µs at every
 corner.
