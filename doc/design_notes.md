@@ -154,7 +154,8 @@ switch, so its bottom plate follows RAMP, and cz has one switch driven by a NOR 
 instead of two in series. With these changes all twelve runs of the t1 bench (three corners, four
 supply and temperature pairs, 32 transients each) ran through with the project's settings
 (`method=gear reltol=1e-4`) and no option of the bench's own. The whole-converter runs should still
-expect this kind of stall at the t1 trip, since a small change was enough to bring it back here.
+expect this kind of stall at the t1 trip, since a small change was enough to remove it here and
+could as well bring it back.
 
 ## Run latch flipped by a coarse time step
 
