@@ -95,11 +95,13 @@ of the main bench at tt (2 cycles each).
   as its starting point. After a step is rejected for non-convergence, the next attempt starts
   from the failed iterate instead of from the last accepted point, and often fails again down to
   the minimum step. Such a rejection happens when a step of some tens of ns crosses N0's turn-off
-  or a regenerative switch. The fixture therefore places breakpoints every 50 ns for 8 µs after
-  each rising clock edge, and the decks raise the Newton limit of a time step to 100 iterations,
-  so that a large step converges instead of being rejected. With both, the main bench ran 8 to 20
-  whole cycles at tt in every scratch run (about 2,000 time points and 40 s a cycle); with 20 ns
-  breakpoints and the usual limit of 10 iterations one run still stopped in its second cycle.
+  or a regenerative switch. The fixture therefore places breakpoints after each rising clock edge
+  (every 10 ns from 1.5 to 4.5 µs, every 50 ns elsewhere up to 8 µs), and the decks raise the
+  Newton limit of a time step to 100 iterations, so that a large step converges instead of being
+  rejected. Scratch runs with 50 ns breakpoints throughout and the 100-iteration limit ran 20
+  cycles at tt and 12 at ss_cold (about 2,000 time points and 40 s a cycle), but stopped in the
+  first cycle at ff_hot, where P0 turned off on a 20 ns step with 1.5 mA flowing back; with the
+  10 ns window the same ff_hot deck ran its 4 cycles (about 3,400 points a cycle).
 - The old power-on reset trips its Schmitt trigger from a slow RC node long after every other
   node has settled, so the step there is some 30 µs, and about half of the scratch runs stopped at
   that trip. The reset is replaced by a level detector that trips during the VCTL ramp, where the
@@ -115,25 +117,6 @@ and LX was falling back through VOUT, so the comparator read "too long". The RC 
 STROBE follows P0OFF through three inverters. The same scratch run then searched 32, 16, 8, 4, 6,
 7, 7 and tracked to code 9 and 10, with the current at turn-off within ±0.13 mA (6% of the peak)
 from the ninth cycle on.
-
-The whole converter does not yet run to the end of a bench. Every configuration tried stopped with
-"timestep too small" at one of a few events: the power-on reset's Schmitt trigger switching about
-100 µs after VCTL comes up, the t1 generator's comparator tripping, and READY clocking the twelve
-flip-flops of the search logic while LX sits at -0.5 V after a search trial that was too long. The
-same blocks pass alone, and removing any one of several blocks moved the failure rather than
-removing it. These settings were tried on scratch copies of the main bench at tt, and each still
-stopped: gear and trapezoidal integration, KLU and the default solver, reltol from 1e-3 to 3e-5,
-first-order gear, rshunt of 1e9 to 1e12 ohm, cshunt of 1 fF to 100 fF on every node, gmin of
-1e-9, looser current and voltage tolerances, a 20 mohm ESR on C_IN and C_DD, a maximum step of
-20 µs to 1 ms, 20 ns breakpoints for the first 10 µs of every cycle, and a start from the
-operating point instead of from 0 V. The header, search and latch together with reltol 1e-5,
-abstol 1e-14 and vntol 1e-8 passed the point where they stopped before, and a whole-converter run
-with those settings had not stopped after 20 CPU minutes, which is about 40 times the cycle budget.
-Benches that start with VCTL already at its full value and every other node at 0 V (zcs, net,
-track, and main at ff_hot) stop at their first time point; main at tt, which ramps VCTL, runs
-into its first cycle. This is open: the benches main, net, zcs, eff, ctrl and track run in CI
-(`signoff run`, 22 minutes in all on this machine) and their rows stay pending until the cause is
-found.
 
 ## t1 drift at the slow, cold corner
 
