@@ -30,7 +30,7 @@ First reading
      - STROBE timed from T2DONE fires before P0 has really turned off, while LX − VOUT is
        only 17.6 mV per mA, so a few mV of comparator offset parks the search at 15% of Ip.
      - zcs_current at ss_cold and under mismatch.
-     - STROBE follows P0OFF, a sense of P0's own gate, by about 10 ns.
+     - STROBE follows P0OFF, a sense of P0's own gate, through three inverters.
      - ``zcs`` prints the delay from P0's turn-off to STROBE (``strobe_delay_min_ns``,
        ``strobe_delay_max_ns``).
    * - 3
@@ -106,8 +106,8 @@ what covers it; runs named "scratch" were made outside CI while the blocks were 
      - PH2 arms P0's driver while N0 conducts, and the driver's pull-down runs through a device
        gated by LX, so P0 turns on as LX rises. Scratch power-stage run at tt: P0's gate crossed
        0.9 V 0.5 ns after LX reached VOUT, LX peaked at 1.01 V.
-     - ``lx_peak_v`` and ``diode_ns`` of the whole-converter benches (pending while those runs
-       stop early).
+     - ``lx_peak_v``, ``diode_ns`` and their held-cycle figures (``lx_peak_held_v``,
+       ``diode_held_ns``) of the whole-converter benches.
    * - 12
      - Short t2 codes leave current in the inductor at P0's turn-off, so LX sits a diode drop
        above VOUT, 1.8 V at 1.1 V, on an N0 rated 1.5 V.
@@ -120,7 +120,7 @@ what covers it; runs named "scratch" were made outside CI while the blocks were 
      - Search from cold fails, zcs_current missed.
      - P0OFF trips near VCTL/2, below VOUT, where P0 is already off. Scratch whole-converter run
        at tt: STROBE and READY fired in the first cycle with VPUMP at 0.28 V.
-     - ``main`` from VPUMP = 0 V (pending with that bench).
+     - ``main`` from VPUMP = 0 V: the search acts from its first cycle.
    * - 14
      - A t2 span of 40 to 320 ns shrinks to 202 ns with fast resistors and capacitors, short of
        the 277 ns that 100 mV, 0.4 MΩ, 47 µH and 0.8 V need.
