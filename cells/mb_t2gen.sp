@@ -1,70 +1,150 @@
-* mb_t2gen: P0's on-time, ramp current from VOUT
+* mb_t2gen: P0's on-time, a ramp from VOUT against a ratio-set detector threshold
 .subckt mb_t2gen GO DONE C_0 C_1 C_2 C_3 C_4 C_5 VOUT VCTL VSS
 
-* GO inverter
-xgin gob GO VSS VSS sg13_hv_nmos w=1u l=0.45u
-xgip gob GO VCTL VCTL sg13_hv_pmos w=2u l=0.4u
+* done latch, DONEB = nand(GO, DONE)
+xdl1 DONEB GO dl1 VSS sg13_hv_nmos w=1u l=0.45u
+xdl2 dl1 DONE VSS VSS sg13_hv_nmos w=1u l=0.45u
+xdl3 DONEB GO VCTL VCTL sg13_hv_pmos w=0.5u l=0.4u
+xdl4 DONEB DONE VCTL VCTL sg13_hv_pmos w=0.5u l=0.4u
+xdo1 DONE DONEB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xdo2 DONE DONEB VCTL VCTL sg13_hv_pmos w=2u l=0.4u
 
-* ramp: VOUT through 500 kohm into the code capacitor, reset while GO is low
-* A ramp from VOUT against a fixed device threshold makes t2 scale about as 1/VOUT.
-xsw rs gob VOUT VOUT sg13_hv_pmos w=2u l=0.4u
-xrr rs ramp VSS rhigh w=0.5u l=169u
-xrst ramp gob VSS VSS sg13_hv_nmos w=1u l=0.45u
+* set path
+* The trip sets DONE through an lv stack because an hv pull-up gated by TRIPB needs TRIPB near
+* 0 V at 0.8 V and 0 C. RUNB keeps the stack off while idle, so it leaks as a stack.
+xst1 set1 RUNB VCTL VCTL sg13_lv_pmos w=2u l=0.5u
+xst2 DONE TRIPB set1 VCTL sg13_lv_pmos w=2u l=0.5u
 
-* code capacitor, 7 ns a step from a 40 fF unit
-xc0 ramp VSS cap_cmim w=4u l=4u
-xcb0 ramp b0 cap_cmim w=5.26u l=5.26u
-xcb1 ramp b1 cap_cmim w=7.43u l=7.43u
-xcb2 ramp b2 cap_cmim w=10.52u l=10.52u
-xcb3 ramp b3 cap_cmim w=14.87u l=14.87u
-xcb4 ramp b4 cap_cmim w=21.03u l=21.03u
-xcb5 ramp b5 cap_cmim w=29.74u l=29.74u
-* switches sized so ron x C stays near 1 ns
-xs0 b0 C_0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xs1 b1 C_1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xs2 b2 C_2 VSS VSS sg13_hv_nmos w=1u l=0.45u
-xs3 b3 C_3 VSS VSS sg13_hv_nmos w=2u l=0.45u
-xs4 b4 C_4 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
-xs5 b5 C_5 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4
-* an unused unit is shorted across, so its bottom plate is never pumped below VSS by the reset
-xk0 b0 cb0 ramp VSS sg13_hv_nmos w=0.5u l=0.45u
-xk1 b1 cb1 ramp VSS sg13_hv_nmos w=0.5u l=0.45u
-xk2 b2 cb2 ramp VSS sg13_hv_nmos w=0.5u l=0.45u
-xk3 b3 cb3 ramp VSS sg13_hv_nmos w=0.5u l=0.45u
-xk4 b4 cb4 ramp VSS sg13_hv_nmos w=0.5u l=0.45u
-xk5 b5 cb5 ramp VSS sg13_hv_nmos w=0.5u l=0.45u
-xi0n cb0 C_0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xi0p cb0 C_0 VCTL VCTL sg13_hv_pmos w=0.5u l=0.4u
-xi1n cb1 C_1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xi1p cb1 C_1 VCTL VCTL sg13_hv_pmos w=0.5u l=0.4u
-xi2n cb2 C_2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xi2p cb2 C_2 VCTL VCTL sg13_hv_pmos w=0.5u l=0.4u
-xi3n cb3 C_3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xi3p cb3 C_3 VCTL VCTL sg13_hv_pmos w=0.5u l=0.4u
-xi4n cb4 C_4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xi4p cb4 C_4 VCTL VCTL sg13_hv_pmos w=0.5u l=0.4u
-xi5n cb5 C_5 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xi5p cb5 C_5 VCTL VCTL sg13_hv_pmos w=0.5u l=0.4u
+* run enable, RUNB = nand(GO, DONEB)
+* The GO side is an lv stack so that the ramp starts before GO has reached the hv threshold.
+xru1 RUNB GO ru1 VSS sg13_lv_nmos w=1u l=0.13u
+xru2 ru1 GO ru2 VSS sg13_lv_nmos w=1u l=0.13u
+xru3 ru2 DONEB VSS VSS sg13_hv_nmos w=4u l=0.45u
+xru4 RUNB GO VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xru5 RUNB DONEB VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xru6 RUN RUNB VSS VSS sg13_hv_nmos w=1u l=0.45u
+xru7 RUN RUNB VCTL VCTL sg13_hv_pmos w=2u l=0.4u
 
-* detector: long lv nmos against a weak always-on load
-* Its threshold, near 0.35 V, does not follow VCTL. The load draws current only once the
-* ramp has tripped, until GO falls.
-xdet det ramp VSS VSS sg13_lv_nmos w=1u l=1u
-xload det VSS VCTL VCTL sg13_hv_pmos w=0.5u l=4u
+* switched supplies, off between runs
+* ron of about 10 kohm at 0.8 V and ss, 0 C drops 3 mV of ramp supply
+xsr VR RUNB VOUT VOUT sg13_lv_pmos w=2u l=0.5u
+xsd VD RUNB VOUT VOUT sg13_lv_pmos w=1u l=0.5u
 
-* output
-xo1n o1 det VSS VSS sg13_hv_nmos w=1u l=0.45u
-xo1p o1 det VCTL VCTL sg13_hv_pmos w=1u l=0.4u
-xo2n o2 o1 VSS VSS sg13_hv_nmos w=1u l=0.45u
-xo2p o2 o1 VCTL VCTL sg13_hv_pmos w=2u l=0.4u
-xo3n DONE o2 VSS VSS sg13_hv_nmos w=1u l=0.45u
-xo3p DONE o2 VCTL VCTL sg13_hv_pmos w=2u l=0.4u
+* ramp resistor, fine code C_0..C_2 in 6.5% steps of R0
+xrf0 VR rf1 VSS rhigh w=0.5u l=19.12u
+xrf1 rf1 rf2 VSS rhigh w=0.5u l=38.24u
+xrf2 rf2 rtop VSS rhigh w=0.5u l=76.47u
+xr0 rtop RAMP VSS rhigh w=0.5u l=294.12u
+xsf0 VR C_0 rf1 VOUT sg13_lv_pmos w=2u l=0.13u
+xsf1 rf1 C_1 rf2 VOUT sg13_lv_pmos w=2u l=0.13u
+xsf2 rf2 C_2 rtop VOUT sg13_lv_pmos w=2u l=0.13u
+* Each fine segment is shunted by a capacitor of equal RC, so VR's step divides onto R0's own
+* capacitance at rtop at once. Without them rtop charges through the open segments and a
+* fine code starts up to 20 ns late, which made the carries non-monotonic.
+xcf0 VR rf1 cap_cmim w=17.35u l=17.35u
+xcf1 rf1 rf2 cap_cmim w=11.97u l=11.97u
+xcf2 rf2 rtop cap_cmim w=7.33u l=7.33u
+
+* ramp capacitor, coarse code C_3..C_5 as a thermometer of 7 units
+* Base about 200 fF with the detector input and R0's end, then 2.2x, then 1.48x a unit.
+xcb RAMP VSS cap_cmim w=8.56u l=8.56u
+xcu1 RAMP cu1 cap_cmim w=12.65u l=12.65u
+xcu2 RAMP cu2 cap_cmim w=11.87u l=11.87u
+xcu3 RAMP cu3 cap_cmim w=14.44u l=14.44u
+xcu4 RAMP cu4 cap_cmim w=17.56u l=17.56u
+xcu5 RAMP cu5 cap_cmim w=21.36u l=21.36u
+xcu6 RAMP cu6 cap_cmim w=25.99u l=25.99u
+xcu7 RAMP cu7 cap_cmim w=31.62u l=31.62u
+* Static gates on purpose: switching them with RUN kicked the ramp by several mV.
+* ron x C stays under 2 ns at 0.8 V and ss, 0 C.
+xsu1 cu1 T1 VSS VSS sg13_hv_nmos w=1.9u l=0.45u
+xsu2 cu2 T2 VSS VSS sg13_hv_nmos w=1.7u l=0.45u
+xsu3 cu3 T3 VSS VSS sg13_hv_nmos w=2.5u l=0.45u
+xsu4 cu4 T4 VSS VSS sg13_hv_nmos w=3.7u l=0.45u
+xsu5 cu5 T5 VSS VSS sg13_hv_nmos w=5.5u l=0.45u
+xsu6 cu6 T6 VSS VSS sg13_hv_nmos w=8.1u l=0.45u ng=2
+xsu7 cu7 T7 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2
+xrst RAMP RUNB VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* thermometer decode, Tk high when C_5..C_3 >= k
+xd1a t1b C_3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xd1b t1b C_4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xd1c t1b C_5 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xd1d t1b C_3 t1x VCTL sg13_hv_pmos w=1u l=0.4u
+xd1e t1x C_4 t1y VCTL sg13_hv_pmos w=1u l=0.4u
+xd1f t1y C_5 VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xd2a t2b C_4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xd2b t2b C_5 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xd2c t2b C_4 t2x VCTL sg13_hv_pmos w=1u l=0.4u
+xd2d t2x C_5 VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xd3a t3b C_5 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xd3b t3b C_4 t3n VSS sg13_hv_nmos w=0.5u l=0.45u
+xd3c t3n C_3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xd3d t3b C_5 t3x VCTL sg13_hv_pmos w=1u l=0.4u
+xd3e t3x C_4 VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xd3f t3x C_3 VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xd4a t4b C_5 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xd4b t4b C_5 VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xd5a t5b C_5 t5n VSS sg13_hv_nmos w=0.5u l=0.45u
+xd5b t5n C_4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xd5c t5n C_3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xd5d t5b C_5 VCTL VCTL sg13_hv_pmos w=0.5u l=0.4u
+xd5e t5b C_4 t5x VCTL sg13_hv_pmos w=1u l=0.4u
+xd5f t5x C_3 VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xd6a t6b C_5 t6n VSS sg13_hv_nmos w=0.5u l=0.45u
+xd6b t6n C_4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xd6c t6b C_5 VCTL VCTL sg13_hv_pmos w=0.5u l=0.4u
+xd6d t6b C_4 VCTL VCTL sg13_hv_pmos w=0.5u l=0.4u
+xd7a t7b C_5 t7n VSS sg13_hv_nmos w=0.5u l=0.45u
+xd7b t7n C_4 t7m VSS sg13_hv_nmos w=0.5u l=0.45u
+xd7c t7m C_3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xd7d t7b C_5 VCTL VCTL sg13_hv_pmos w=0.5u l=0.4u
+xd7e t7b C_4 VCTL VCTL sg13_hv_pmos w=0.5u l=0.4u
+xd7f t7b C_3 VCTL VCTL sg13_hv_pmos w=0.5u l=0.4u
+xi1n T1 t1b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xi1p T1 t1b VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xi2n T2 t2b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xi2p T2 t2b VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xi3n T3 t3b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xi3p T3 t3b VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xi4n T4 t4b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xi4p T4 t4b VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xi5n T5 t5b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xi5p T5 t5b VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xi6n T6 t6b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xi6p T6 t6b VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xi7n T7 t7b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xi7p T7 t7b VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+
+* detector
+* The pair is 3:1 and the mirror 1:3, so the output turns when the two pmos currents stand at
+* 1:9, at n kT/q ln 9 above VSS (about 85 mV at 27 C). Weak inversion makes that independent
+* of VOUT and of the tail current, and it rises with temperature as rhigh falls. The wells sit
+* at VOUT so the tail's start-up does not couple through them into the ramp.
+xrt VD TAIL VSS rhigh w=0.5u l=147.06u
+xm1 A RAMP TAIL VOUT sg13_lv_pmos w=12u l=0.25u ng=2
+xm2 OUT VSS TAIL VOUT sg13_lv_pmos w=4u l=0.25u
+xn1 A A VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xn2 OUT A VSS VSS sg13_lv_nmos w=1.5u l=0.5u
+xou OUT RUNB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* second stage into the VOUT domain, TRIPB idles high with no current
+xrl VOUT TRIPB VSS rhigh w=0.5u l=367.65u
+xen TRIPB RUN tr1 VSS sg13_hv_nmos w=16u l=0.45u ng=2
+xn3 tr1 OUT VSS VSS sg13_lv_nmos w=0.75u l=0.5u
+* positive feedback once TRIPB falls
+xfb OUT TRIPB VD VOUT sg13_lv_pmos w=0.5u l=0.5u
 
 * wire load estimate
-cw1 gob VSS 5f
-cw2 rs VSS 2f
-cw3 ramp VSS 10f
-cw4 det VSS 2f
-cw5 o1 VSS 2f
-cw6 o2 VSS 2f
+cw1 RAMP VSS 5f
+cw2 A VSS 1f
+cw3 OUT VSS 1f
+cw4 TAIL VSS 1f
+cw5 TRIPB VSS 1f
+cw6 VR VSS 1f
+cw7 VD VSS 1f
+cw8 RUNB VSS 1f
+cw9 RUN VSS 1f
+cw10 DONEB VSS 1f
+cw11 set1 VSS 1f
 .ends mb_t2gen
