@@ -92,3 +92,109 @@ track, and main at ff_hot) stop at their first time point; main at tt, which ram
 into its first cycle. This is open: the benches main, net, zcs, eff, ctrl and track run in CI
 (`signoff run`, 22 minutes in all on this machine) and their rows stay pending until the cause is
 found.
+
+## t2 generator: detector threshold and code map
+
+The first t2 generator tripped a long lv nmos against a weak pmos load from VCTL. With VCTL tied
+to VOUT the load current, and with it the trip point, rose with VOUT, so t2 fell less than
+1/(VOUT − VIN) (258 ns at code 32, tt, 0.9 V in the first t2 bench run). A fixed threshold alone
+does not cure this. An RC ramp to a fixed threshold Vth takes RC ln(VOUT/(VOUT − Vth)), which for
+a 0.35 V threshold falls by 1.50 from 0.8 V to 1.1 V where 1/(VOUT − 0.04) falls by 1.39. For a
+small threshold the same expression is close to RC Vth/(VOUT − Vth/2), so a threshold near 80 mV
+gives the wanted 1/(VOUT − 40 mV) by itself.
+
+The new detector is a pmos pair in weak inversion, 3:1 in width with the ramp on the wide side,
+into an nmos mirror of 1:3. It turns when the pair currents stand at 1:9, which is n kT/q ln 9
+above VSS, about 85 mV at 27 °C. The threshold comes from device ratios, so it follows neither
+VOUT nor the tail current, and it rises with temperature while rhigh falls, which keeps the RC
+product within about 3% over 0 to 60 °C. The ramp still runs from VOUT through rhigh, and its
+capacitor and resistor are both programmed, so the code is a product:
+
+| bits | element | steps |
+|---|---|---|
+| C_5..C_3 | thermometer of 7 cap_cmim units on the ramp | base, then 2.2x, then 1.48x a unit |
+| C_2..C_0 | rhigh segments above R0, shorted by lv pmos | 6.5% of R0 each LSB |
+
+Everything that draws current (ramp supply VR, detector supply VD, tail, second stage) runs only
+between GO rising and DONE, and DONE is held by an hv latch afterwards. The second stage pulls
+TRIPB down against an rhigh load from VOUT, and TRIPB sets DONE through an lv pmos stack.
+
+## t2 generator: idle leakage through lv gates
+
+The first version of the new detector switched its code capacitors with lv nmos whose gates sat
+at VCTL. Their gate oxide leaks about 44 pA per µm² at 0.9 V, and a scratch operating point at
+tt, 0.9 V, code 32 drew 126 pA from VCTL while idle. An lv pmos load with its gate at 0 V and its
+channel at VOUT cost another 7 pA. The code switches are now hv with static gates, and every lv
+device sees no voltage while idle, because it sits behind VR or VD (both at 0 V then) or has its
+gate at its source. The remaining idle current is 25 pA at tt, 0.9 V, mostly subthreshold current
+of the two lv supply switches.
+
+## t2 generator: start-up kicks into the ramp
+
+Gating the code switches with the run signal coupled their gate edges into the ramp: a scratch
+run at tt, 1.1 V, code 32 showed the ramp 25 mV up within 2 ns of the start, a third of the
+threshold. The switches now have static gates. The detector's pair wells sit at VOUT instead of
+at the tail for the same reason, so only the pair's own gate capacitance couples the tail's rise
+into the ramp.
+
+## t2 generator: fine code start-up lag
+
+The kit's rhigh model puts half of a resistor's capacitance at each end, about 0.05 fF per µm of
+length. R0's top end sits behind the open fine segments, so it charges through them and the ramp
+starts late by roughly R_segments × C_end. In a scratch run at tt, 0.9 V (an earlier sizing with
+R0 of 1.7 MΩ) code 7 took 76.5 ns against 55.7 ns for code 8, and code 31 took 169.6 ns against
+153.8 ns for code 32. Each fine segment is now shunted by a cmim capacitor with the same RC as the
+others, which makes the divider from VR onto R0's end capacitance compensated for any code. The
+capacitors were sized from the model (twice the first estimate, then trimmed per segment within
+±0.5% on a scratch deck of the resistor string alone). Note that a real resistor is distributed,
+which adds a lag of about R0 C_R0 / 6 (some 4 ns here) that this model does not show.
+
+## t2 generator: hv logic at 0.8 V
+
+At ss_cold and 0.8 V an hv device with 0.8 V on its gate is barely above threshold. With an hv
+pmos as ramp switch and an hv NAND for the start, VR reached half of VOUT 10.7 ns after GO at
+0.8 V against 1.3 ns at 1.1 V (scratch run, ss_cold, code 32), and t2 tracked 1/(VOUT − VIN) only
+within −8%. The supply switches are now lv pmos, the GO side of the run NAND is an lv nmos stack
+that conducts at a lower GO, and the trip sets DONE through lv pmos. VR now reaches half of VOUT
+4.7 ns after GO at ss_cold, 0.8 V. The lv stacks leak as stacks while idle.
+
+## t2 generator: detector bias start-up
+
+A pmos-mirror bias with an rppd resistor put about 45 fF on the bias node, which settled in some
+20 ns after GO at tt. At low codes the ramp outran the detector's start-up, and codes 1 and 8
+tripped with the ramp at 64 to 66 mV (scratch sweep, tt, 0.9 V). The tail is now a plain rhigh
+resistor from VD. A related trap: a 48 µm pmos written as a single finger carried less current
+than a 16 µm one beside it in a scratch operating point, so every device wider than 10 µm is
+written in fingers.
+
+## t2 generator: feedback and time step
+
+Positive feedback from TRIPB into the first stage through a 0.13 µm lv pmos stopped a scratch run
+at tt, 0.8 V, code 32 with "timestep too small". A 0.5 µm × 0.5 µm device gives enough
+regeneration, and every t2 bench run and scratch sweep since has run through with the project's
+settings.
+
+## t2 generator: results and open points
+
+The t2 bench (`signoff sim`, schematic) gave these figures. Tracking is t2(1.1 V)/t2(0.8 V) at
+code 32 against (0.8 − 0.04)/(1.1 − 0.04).
+
+| corner | VOUT | code 0 | code 32 | code 63 | tracking |
+|---|---|---|---|---|---|
+| tt | 0.9 V | 20.8 ns | 148.5 ns | 624.5 ns | −0.4% |
+| ss_cold | 0.8 V | 32.8 ns | 244.8 ns | 1030 ns | −3.1% |
+| ss_cold | 1.1 V | 18.8 ns | 170.1 ns | 731 ns | |
+| ff_hot | 0.8 V | 22.6 ns | 110.8 ns | 456 ns | +2.3% |
+| ff_hot | 1.1 V | 16.2 ns | 81.3 ns | 336 ns | |
+
+At tt, 0.9 V one run at code 32 takes 0.49 pJ, and with 25 pA idle the block averages 29 pW at
+12.8 Hz. Scratch sweeps of all 64 codes at tt, 0.9 V and at both ends of VOUT at ss_cold and
+ff_hot were monotonic. From code 8 up a step is 2.2 to 6.8% of t2, and near the main point (codes
+27 and 28, 122 to 127 ns at tt, 0.9 V) it is 4.0 to 4.9%.
+
+Two points are open. Codes 0 to 7 are limited by the detector's start-up rather than by the ramp,
+so they are compressed (steps of 1 to 10%) and code 8 is 1.4 to 2.7 times code 7 at every corner.
+An operating point that needs t2 in that gap, such as 55 ns at 1.1 V on a slow, cold part, gets
+the nearest code on either side. Tracking also degrades at short codes, because the fixed start
+and logic delays at 0.8 V weigh more: code 12 tracked within −6.6% at ss_cold and within −2.1% at
+tt (scratch runs).
