@@ -106,8 +106,8 @@ gives the wanted 1/(VOUT − 40 mV) by itself.
 The new detector is a pmos pair in weak inversion, 3:1 in width with the ramp on the wide side,
 into an nmos mirror of 1:3. It turns when the pair currents stand at 1:9, which is n kT/q ln 9
 above VSS, about 85 mV at 27 °C. The threshold comes from device ratios, so it follows neither
-VOUT nor the tail current, and it rises with temperature while rhigh falls, which keeps the RC
-product within about 3% over 0 to 60 °C. The ramp still runs from VOUT through rhigh, and its
+VOUT nor the tail current, and it rises with temperature while rhigh falls. By hand, the product
+of rhigh and the threshold then moves by about −3% at 0 °C and +3% at 60 °C. The ramp still runs from VOUT through rhigh, and its
 capacitor and resistor are both programmed, so the code is a product:
 
 | bits | element | steps |
