@@ -26,7 +26,7 @@ xru6 RUN RUNB VSS VSS sg13_hv_nmos w=1u l=0.45u
 xru7 RUN RUNB VCTL VCTL sg13_hv_pmos w=2u l=0.4u
 
 * switched supplies, off between runs
-* ron of about 10 kohm at 0.8 V and ss, 0 C drops 3 mV of ramp supply
+* VR drops about 4 mV at 0.8 V and ss, 0 C
 xsr VR RUNB VOUT VOUT sg13_lv_pmos w=2u l=0.5u
 xsd VD RUNB VOUT VOUT sg13_lv_pmos w=1u l=0.5u
 
@@ -46,7 +46,7 @@ xcf1 rf1 rf2 cap_cmim w=11.97u l=11.97u
 xcf2 rf2 rtop cap_cmim w=7.33u l=7.33u
 
 * ramp capacitor, coarse code C_3..C_5 as a thermometer of 7 units
-* Base about 200 fF with the detector input and R0's end, then 2.2x, then 1.48x a unit.
+* About 200 fF with the detector input and R0's end, then 2.2x, then 1.48x a unit
 xcb RAMP VSS cap_cmim w=8.56u l=8.56u
 xcu1 RAMP cu1 cap_cmim w=12.65u l=12.65u
 xcu2 RAMP cu2 cap_cmim w=11.87u l=11.87u
@@ -56,7 +56,7 @@ xcu5 RAMP cu5 cap_cmim w=21.36u l=21.36u
 xcu6 RAMP cu6 cap_cmim w=25.99u l=25.99u
 xcu7 RAMP cu7 cap_cmim w=31.62u l=31.62u
 * Static gates on purpose: switching them with RUN kicked the ramp by several mV.
-* ron x C stays under 2 ns at 0.8 V and ss, 0 C.
+* ron x C is about 3.5 ns for every unit at 0.8 V and ss, 0 C.
 xsu1 cu1 T1 VSS VSS sg13_hv_nmos w=1.9u l=0.45u
 xsu2 cu2 T2 VSS VSS sg13_hv_nmos w=1.7u l=0.45u
 xsu3 cu3 T3 VSS VSS sg13_hv_nmos w=2.5u l=0.45u
