@@ -38,9 +38,9 @@ xr0 rtop RAMP VSS rhigh w=0.5u l=294.12u
 xsf0 VR C_0 rf1 VOUT sg13_lv_pmos w=2u l=0.13u
 xsf1 rf1 C_1 rf2 VOUT sg13_lv_pmos w=2u l=0.13u
 xsf2 rf2 C_2 rtop VOUT sg13_lv_pmos w=2u l=0.13u
-* Each fine segment is shunted by a capacitor of equal RC, so VR's step divides onto R0's own
-* capacitance at rtop at once. Without them rtop charges through the open segments and a
-* fine code starts up to 20 ns late, which made the carries non-monotonic.
+* Each fine segment is shunted by a capacitor of about equal RC, so VR's step divides onto R0's
+* own capacitance at rtop at once. Without them rtop charges through the open segments, and with
+* a 1.7 Mohm R0 code 7 started 20 ns late, which made the carries non-monotonic.
 xcf0 VR rf1 cap_cmim w=17.35u l=17.35u
 xcf1 rf1 rf2 cap_cmim w=11.97u l=11.97u
 xcf2 rf2 rtop cap_cmim w=7.33u l=7.33u
@@ -55,7 +55,7 @@ xcu4 RAMP cu4 cap_cmim w=17.56u l=17.56u
 xcu5 RAMP cu5 cap_cmim w=21.36u l=21.36u
 xcu6 RAMP cu6 cap_cmim w=25.99u l=25.99u
 xcu7 RAMP cu7 cap_cmim w=31.62u l=31.62u
-* Static gates on purpose: switching them with RUN kicked the ramp by several mV.
+* The gates stay static, because switching them with RUN kicked the ramp by several mV.
 * ron x C is about 3.5 ns for every unit at 0.8 V and ss, 0 C.
 xsu1 cu1 T1 VSS VSS sg13_hv_nmos w=1.9u l=0.45u
 xsu2 cu2 T2 VSS VSS sg13_hv_nmos w=1.7u l=0.45u
