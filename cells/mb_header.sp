@@ -4,28 +4,53 @@
 * unit hv gates: n 0.5u/0.45u, p 1u/0.4u, static CMOS, leakage only
 
 * power-on reset
-* About 100 us of RC (10 Mohm, 10 pF), so PORN stays low through a 100 us VCTL ramp at ff_hot
-* (tau 62 us) and the latches see it released only near full VCTL. Nothing flows once PC
-* reaches VCTL.
-xr1 VCTL PR1 VSS rhigh w=0.5u l=310u
-xr2 PR1 PR2 VSS rhigh w=0.5u l=310u
-xr3 PR2 PR3 VSS rhigh w=0.5u l=310u
-xr4 PR3 PR4 VSS rhigh w=0.5u l=310u
-xr5 PR4 PR5 VSS rhigh w=0.5u l=310u
-xr6 PR5 PR6 VSS rhigh w=0.5u l=310u
-xr7 PR6 PR7 VSS rhigh w=0.5u l=310u
-xr8 PR7 PR8 VSS rhigh w=0.5u l=310u
-xr9 PR8 PR9 VSS rhigh w=0.5u l=310u
-xr10 PR9 PC VSS rhigh w=0.5u l=310u
-xcpor PC VSS cap_cmim w=82u l=82u
+* Every device here runs in weak inversion at picoamperes. PSENSE is pulled down by a current
+* that grows as e^(VCTL/2nVt) against a mirrored one that grows as e^(VCTL/4nVt), so the
+* trip sits at a fixed number of n kT/q, about 0.67 V at typical, and not at a threshold.
+* PSENSE high is the reset state: where both currents vanish, on the way up and in a
+* brown-out, the p mirror and its well hold it at VCTL.
 
-* Schmitt trigger on the slow RC node, PORB high during reset
-xst1 SPU PC VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xst2 PORB PC SPU VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xst3 PORB PC SND VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xst4 SND PC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xst5 SPU PORB VSS VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xst6 SND PORB VCTL VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* divider, each diode in its own well so the four drops are equal
+* The top device limits the divider to about 0.7 pA at typical, which also clamps the taps,
+* and with them the comparator currents, above about 0.85 V.
+xpt PTOP VCTL VCTL VCTL sg13_hv_pmos w=70u l=1u ng=7
+xdv1 PTOP PDIV3 PDIV3 PTOP sg13_hv_pmos w=1u l=2u ng=1
+xdv2 PDIV3 PDIV2 PDIV2 PDIV3 sg13_hv_pmos w=1u l=2u ng=1
+xdv3 PDIV2 PDIV1 PDIV1 PDIV2 sg13_hv_pmos w=1u l=2u ng=1
+xdv4 PDIV1 VSS VSS PDIV1 sg13_hv_pmos w=1u l=2u ng=1
+
+* capacitive divider beside it
+* The diodes need milliseconds to settle, so equal capacitors hold the same ratios while
+* VCTL moves. They are large against the wells and gates on the taps, and PTOP hangs on
+* 1 pF from VCTL so that it follows within a few percent.
+xct PTOP VCTL cap_cmim w=26u l=26u
+xcl3 PTOP PDIV3 cap_cmim w=8.2u l=8.2u
+xcl2 PDIV3 PDIV2 cap_cmim w=8.2u l=8.2u
+xcl1 PDIV2 PDIV1 cap_cmim w=8.2u l=8.2u
+xcl0 PDIV1 VSS cap_cmim w=8.2u l=8.2u
+
+* comparator
+xpr PMIRROR PDIV1 VSS VSS sg13_hv_nmos w=4u l=1u ng=1
+xpm1 PMIRROR PMIRROR VCTL VCTL sg13_hv_pmos w=1u l=1u ng=1
+xpm2 PSENSE PMIRROR VCTL VCTL sg13_hv_pmos w=2u l=1u ng=1
+* Leakage keeps PSENSE high once both currents have faded in a brown-out. At the trip it is
+* a quarter of the mirrored current at every corner, since both are subthreshold.
+xpl PSENSE VCTL VCTL VCTL sg13_hv_pmos w=6u l=0.4u ng=1
+* 0.3u/8.5u sets the trip, 4 nVt per e-fold of its width
+xps1 PSENSE PDIV2 VSS VSS sg13_hv_nmos w=0.3u l=8.5u ng=1
+
+* hysteresis
+* A second pull-down joins once PORN is high and moves the trip about 85 mV lower. The switch
+* sits on its drain side, so PHYST is held at VSS while it is open and the tap sees no step.
+xps2 PHYST PDIV2 VSS VSS sg13_hv_nmos w=0.3u l=10.5u ng=1
+xprs PSENSE PORN PHYST VSS sg13_hv_nmos w=0.3u l=1u ng=1
+
+* PSENSE moves at picoamperes, so the long p device keeps the crossing current small
+xpi1 PREL PSENSE VCTL VCTL sg13_hv_pmos w=0.3u l=4u ng=1
+xpi2 PREL PSENSE VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+xpi3 PORB PREL VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
+xpi4 PORB PREL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
 * PORN drives seven latches and the synchroniser
 xpo1 PORN PORB VCTL VCTL sg13_hv_pmos w=2u l=0.4u ng=1
 xpo2 PORN PORB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -110,10 +135,7 @@ xcd2 MASTER VSS cap_cmim w=4u l=4u
 xcd3 SYNC VSS cap_cmim w=4u l=4u
 
 * wire load estimate
-cw1 PC VSS 1.4f
 cw2 PORB VSS 1.6f
-cw3 SPU VSS 1f
-cw4 SND VSS 1f
 cw5 CLKB VSS 1.6f
 cw6 MASTERB VSS 1.2f
 cw7 MASTER VSS 2.2f
@@ -133,14 +155,5 @@ cw20 LN1 VSS 1f
 cw21 OFF VSS 3f
 cw22 OP1 VSS 1f
 cw23 RSTNB VSS 1.2f
-cw24 PR1 VSS 1f
-cw25 PR2 VSS 1f
-cw26 PR3 VSS 1f
-cw27 PR4 VSS 1f
-cw28 PR5 VSS 1f
-cw29 PR6 VSS 1f
-cw30 PR7 VSS 1f
-cw31 PR8 VSS 1f
-cw32 PR9 VSS 1f
 
 .ends mb_header
