@@ -45,45 +45,47 @@ ehalf HALF 0 VCTL 0 0.5
 .control
 set num_threads=1
 set numdgt=6
-option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-17
+
+* The detector and the latch keepers carry femtoamperes at ss_cold. With abstol at 1e-13 a
+* latch flipped at PORN's edge at tt, which the tighter run does not show, and trtol=1
+* keeps the step short enough through PORN's edges to avoid 'timestep too small'.
+option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-17 trtol=1
 save v(VCTL) v(HALF) vctl#branch v(PORN) v(C_0) v(C_1) v(C_2) v(C_3) v(C_4) v(C_5)
 + @n.xhead.xpt.nsg13_hv_pmos[ids] @n.xhead.xpm1.nsg13_hv_pmos[ids] @n.xhead.xpm2.nsg13_hv_pmos[ids]
-+ @n.xhead.xpi1.nsg13_hv_pmos[ids] + @n.xhead.xpi3.nsg13_hv_pmos[ids] @n.xhead.xpo1.nsg13_hv_pmos[ids]
++ @n.xhead.xpl.nsg13_hv_pmos[ids] @n.xhead.xpi1.nsg13_hv_pmos[ids] @n.xhead.xpi3.nsg13_hv_pmos[ids]
++ @n.xhead.xpo1.nsg13_hv_pmos[ids]
 
 let failed = 0
 let code_max = 0
 let porn_release_v = 10
 let porn_assert_v = -1
 
-* Each case starts from 0 V on every node. The code is read at tend, long after PORN has
-* risen at ss_cold, where the detector moves at tens of femtoamperes.
+* Each case starts from 0 V on every node. At ss_cold the detector moves at tens of
+* femtoamperes: PORN rises up to 15 ms after a fast ramp, and a brown-out to 0.3 V takes
+* about 0.3 s to assert it, so the brown-out holds 400 ms.
 let vlow = 0.3
-let tend = 80m
 foreach case 1 2 3 4
   if $case = 1
     alter @vctl[pwl] = [ 0 0 10u $&vdd ]
+    let tstop = 40m
   end
   if $case = 2
     alter @vctl[pwl] = [ 0 0 1m $&vdd ]
+    let tstop = 40m
   end
   if $case = 3
-    alter @vctl[pwl] = [ 0 0 10m $&vdd 80m $&vdd 81m 0.9 110m 0.9 111m 1.1 140m 1.1 ]
+    alter @vctl[pwl] = [ 0 0 10m $&vdd 40m $&vdd 41m 0.9 70m 0.9 71m 1.1 100m 1.1 ]
+    let tstop = 100m
   end
   if $case = 4
-    alter @vctl[pwl] = [ 0 0 1m $&vdd 50m $&vdd 150m $&vlow 250m $&vlow 260m $&vdd 340m $&vdd ]
-  end
-  let tstop = 80m
-  if $case > 2
-    let tstop = 140m
-  end
-  if $case = 4
-    let tstop = 340m
+    alter @vctl[pwl] = [ 0 0 1m $&vdd 30m $&vdd 130m $&vlow 530m $&vlow 540m $&vdd 600m $&vdd ]
+    let tstop = 600m
   end
   let tread = tstop - 0.1m
   if $case = 3
-    let tread = 79.9m
+    let tread = 39.9m
   end
-  tran 1u $&tstop 0 100u uic
+  tran 1u $&tstop 0 1m uic
 
   * first rise of PORN once VCTL has passed 0.25 V
   let t_on = -1
@@ -129,27 +131,35 @@ foreach case 1 2 3 4
   if $case = 1
     let code_10us = code
     let release_10us_v = v_rise
-    print code_10us release_10us_v
+    echo "code_10us = $&code_10us"
+    echo "release_10us_v = $&release_10us_v"
   end
   if $case = 2
     let code_1ms = code
     let release_1ms_v = v_rise
-    print code_1ms release_1ms_v
+    echo "code_1ms = $&code_1ms"
+    echo "release_1ms_v = $&release_1ms_v"
   end
 
   * detector draw at 0.9 V and 1.1 V, after the code is read
+  * Every p device of the detector that VCTL feeds, and the whole block for comparison
   if $case = 3
     let code_10ms = code
     let release_10ms_v = v_rise
-    print code_10ms release_10ms_v
-    let ipor = @n.xhead.xpt.nsg13_hv_pmos[ids] + @n.xhead.xpm1.nsg13_hv_pmos[ids] + @n.xhead.xpm2.nsg13_hv_pmos[ids] + @n.xhead.xpi1.nsg13_hv_pmos[ids] + @n.xhead.xpi3.nsg13_hv_pmos[ids] + @n.xhead.xpo1.nsg13_hv_pmos[ids]
-    meas tran i09 avg ipor from=100m to=110m
-    meas tran i11 avg ipor from=130m to=140m
-    meas tran iall09 avg vctl#branch from=100m to=110m
+    echo "code_10ms = $&code_10ms"
+    echo "release_10ms_v = $&release_10ms_v"
+    let ipor = @n.xhead.xpt.nsg13_hv_pmos[ids] + @n.xhead.xpm1.nsg13_hv_pmos[ids] + @n.xhead.xpm2.nsg13_hv_pmos[ids]
+    let ipor = ipor + @n.xhead.xpl.nsg13_hv_pmos[ids] + @n.xhead.xpi1.nsg13_hv_pmos[ids]
+    let ipor = ipor + @n.xhead.xpi3.nsg13_hv_pmos[ids] + @n.xhead.xpo1.nsg13_hv_pmos[ids]
+    meas tran i09 avg ipor from=60m to=70m
+    meas tran i11 avg ipor from=90m to=100m
+    meas tran iall09 avg vctl#branch from=60m to=70m
     let i_por_pa = 1e12*abs(i09)
     let i_por_11_pa = 1e12*abs(i11)
     let i_block_pa = 1e12*abs(iall09)
-    print i_por_pa i_por_11_pa i_block_pa
+    echo "i_por_pa = $&i_por_pa"
+    echo "i_por_11_pa = $&i_por_11_pa"
+    echo "i_block_pa = $&i_block_pa"
   end
 
   * brown-out: PORN must fall on the way down and rise again on the way up
@@ -157,7 +167,7 @@ foreach case 1 2 3 4
     let code_brownout = code
     let t_fall = -1
     let t_back = -1
-    meas tran t_fall when v(PORN)=v(HALF) fall=1 from=50m
+    meas tran t_fall when v(PORN)=v(HALF) fall=1 from=30m
     if t_fall > 0
       meas tran v_fall find v(VCTL) at=$&t_fall
       let const.porn_assert_v = v_fall
@@ -174,13 +184,19 @@ foreach case 1 2 3 4
       echo "case 4: PORN did not rise after the brown-out"
     end
     let porn_assert_v = const.porn_assert_v
-    print code_brownout porn_assert_v rerelease_v
+    let assert_ms = 1e3*(t_fall - 30m)
+    echo "code_brownout = $&code_brownout"
+    echo "porn_assert_v = $&porn_assert_v"
+    echo "assert_ms = $&assert_ms"
+    echo "rerelease_v = $&rerelease_v"
   end
 end
 
 let code_max = const.code_max
 let porn_release_v = const.porn_release_v
 let failed = const.failed
-print code_max porn_release_v failed
+echo "code_max = $&code_max"
+echo "porn_release_v = $&porn_release_v"
+echo "failed = $&failed"
 .endc
 .end

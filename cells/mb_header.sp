@@ -4,25 +4,24 @@
 * unit hv gates: n 0.5u/0.45u, p 1u/0.4u, static CMOS, leakage only
 
 * power-on reset
-* Every device here runs in weak inversion at picoamperes. PSENSE is pulled down by a current
-* that grows as e^(VCTL/2nVt) against a mirrored one that grows as e^(VCTL/4nVt), so the
-* trip sits at a fixed number of n kT/q, about 0.67 V at typical, and not at a threshold.
-* PSENSE high is the reset state: where both currents vanish, on the way up and in a
-* brown-out, the p mirror and its well hold it at VCTL.
+* A VCTL level detector that runs in weak inversion at picoamperes. The pull-down on PSENSE
+* grows as e^(VCTL/2nVt) and the mirrored pull-up as e^(VCTL/4nVt), so the trip is a fixed
+* multiple of n kT/q (about 0.67 V at typical) and not a threshold voltage. PSENSE high is
+* the reset state, which is where the p devices leave it once both currents have faded.
 
-* divider, each diode in its own well so the four drops are equal
-* The top device limits the divider to about 0.7 pA at typical, which also clamps the taps,
-* and with them the comparator currents, above about 0.85 V.
+* divider
+* Each diode sits in its own well, so the four drops are equal. The top device limits the
+* chain to about 0.7 pA at typical and clamps the taps above about 0.85 V.
 xpt PTOP VCTL VCTL VCTL sg13_hv_pmos w=70u l=1u ng=7
 xdv1 PTOP PDIV3 PDIV3 PTOP sg13_hv_pmos w=1u l=2u ng=1
 xdv2 PDIV3 PDIV2 PDIV2 PDIV3 sg13_hv_pmos w=1u l=2u ng=1
 xdv3 PDIV2 PDIV1 PDIV1 PDIV2 sg13_hv_pmos w=1u l=2u ng=1
 xdv4 PDIV1 VSS VSS PDIV1 sg13_hv_pmos w=1u l=2u ng=1
 
-* capacitive divider beside it
-* The diodes need milliseconds to settle, so equal capacitors hold the same ratios while
-* VCTL moves. They are large against the wells and gates on the taps, and PTOP hangs on
-* 1 pF from VCTL so that it follows within a few percent.
+* capacitive divider
+* The diodes take milliseconds to settle, so equal capacitors hold the tap ratios while VCTL
+* moves. 100 fF is large against the wells and gates on each tap, and 1 pF from VCTL keeps
+* PTOP within a few percent of it.
 xct PTOP VCTL cap_cmim w=26u l=26u
 xcl3 PTOP PDIV3 cap_cmim w=8.2u l=8.2u
 xcl2 PDIV3 PDIV2 cap_cmim w=8.2u l=8.2u
@@ -33,24 +32,24 @@ xcl0 PDIV1 VSS cap_cmim w=8.2u l=8.2u
 xpr PMIRROR PDIV1 VSS VSS sg13_hv_nmos w=4u l=1u ng=1
 xpm1 PMIRROR PMIRROR VCTL VCTL sg13_hv_pmos w=1u l=1u ng=1
 xpm2 PSENSE PMIRROR VCTL VCTL sg13_hv_pmos w=2u l=1u ng=1
-* Leakage keeps PSENSE high once both currents have faded in a brown-out. At the trip it is
-* a quarter of the mirrored current at every corner, since both are subthreshold.
-xpl PSENSE VCTL VCTL VCTL sg13_hv_pmos w=6u l=0.4u ng=1
-* 0.3u/8.5u sets the trip, 4 nVt per e-fold of its width
+* trip: one e-fold of this W/L moves it by 4 nVt, about 0.15 V
 xps1 PSENSE PDIV2 VSS VSS sg13_hv_nmos w=0.3u l=8.5u ng=1
+* Leakage pulls PSENSE up when a brown-out has taken both comparator currents away. It is
+* about a quarter of the mirrored current at the trip, at every corner.
+xpl PSENSE VCTL VCTL VCTL sg13_hv_pmos w=6u l=0.4u ng=1
 
-* hysteresis
-* A second pull-down joins once PORN is high and moves the trip about 85 mV lower. The switch
-* sits on its drain side, so PHYST is held at VSS while it is open and the tap sees no step.
+* hysteresis, about 80 mV
+* The switch is on the drain side, so PHYST sits at VSS while it is open and PDIV2 sees no
+* charge step when PORN rises.
 xps2 PHYST PDIV2 VSS VSS sg13_hv_nmos w=0.3u l=10.5u ng=1
 xprs PSENSE PORN PHYST VSS sg13_hv_nmos w=0.3u l=1u ng=1
 
-* PSENSE moves at picoamperes, so the long p device keeps the crossing current small
+* output
+* PSENSE moves at picoamperes, so the long p device limits the crossing current
 xpi1 PREL PSENSE VCTL VCTL sg13_hv_pmos w=0.3u l=4u ng=1
 xpi2 PREL PSENSE VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 xpi3 PORB PREL VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
 xpi4 PORB PREL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-
 * PORN drives seven latches and the synchroniser
 xpo1 PORN PORB VCTL VCTL sg13_hv_pmos w=2u l=0.4u ng=1
 xpo2 PORN PORB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -135,25 +134,33 @@ xcd2 MASTER VSS cap_cmim w=4u l=4u
 xcd3 SYNC VSS cap_cmim w=4u l=4u
 
 * wire load estimate
-cw2 PORB VSS 1.6f
-cw5 CLKB VSS 1.6f
-cw6 MASTERB VSS 1.2f
-cw7 MASTER VSS 2.2f
-cw8 MN1 VSS 1f
-cw9 MN2 VSS 1f
-cw10 MP1 VSS 1f
-cw11 SYNCB VSS 1.2f
-cw12 SYNC VSS 2f
-cw13 SN1 VSS 1f
-cw14 SN2 VSS 1f
-cw15 SN3 VSS 1f
-cw16 SP1 VSS 1f
-cw17 SP2 VSS 1f
-cw18 SP3 VSS 1f
-cw19 LENB VSS 1.2f
-cw20 LN1 VSS 1f
-cw21 OFF VSS 3f
-cw22 OP1 VSS 1f
-cw23 RSTNB VSS 1.2f
+cw1 PTOP VSS 2f
+cw2 PDIV3 VSS 1f
+cw3 PDIV2 VSS 1.4f
+cw4 PDIV1 VSS 1.4f
+cw5 PMIRROR VSS 1.2f
+cw6 PSENSE VSS 1.6f
+cw7 PHYST VSS 1f
+cw8 PREL VSS 1.2f
+cw9 PORB VSS 1.6f
+cw10 CLKB VSS 1.6f
+cw11 MASTERB VSS 1.2f
+cw12 MASTER VSS 2.2f
+cw13 MN1 VSS 1f
+cw14 MN2 VSS 1f
+cw15 MP1 VSS 1f
+cw16 SYNCB VSS 1.2f
+cw17 SYNC VSS 2f
+cw18 SN1 VSS 1f
+cw19 SN2 VSS 1f
+cw20 SN3 VSS 1f
+cw21 SP1 VSS 1f
+cw22 SP2 VSS 1f
+cw23 SP3 VSS 1f
+cw24 LENB VSS 1.2f
+cw25 LN1 VSS 1f
+cw26 OFF VSS 3f
+cw27 OP1 VSS 1f
+cw28 RSTNB VSS 1.2f
 
 .ends mb_header
