@@ -61,8 +61,8 @@ let porn_release_v = 10
 let porn_assert_v = -1
 
 * Each case starts from 0 V on every node. At ss_cold the detector moves at tens of
-* femtoamperes: PORN rises up to 15 ms after a fast ramp, and a brown-out to 0.3 V takes
-* about 0.3 s to assert it, so the brown-out holds 400 ms.
+* femtoamperes: PORN rises up to 25 ms after a fast ramp, and a brown-out to 0.3 V takes
+* about 0.3 s to assert it, so the brown-out holds 0.7 s.
 let vlow = 0.3
 foreach case 1 2 3 4
   if $case = 1
@@ -78,8 +78,8 @@ foreach case 1 2 3 4
     let tstop = 100m
   end
   if $case = 4
-    alter @vctl[pwl] = [ 0 0 1m $&vdd 30m $&vdd 130m $&vlow 530m $&vlow 540m $&vdd 600m $&vdd ]
-    let tstop = 600m
+    alter @vctl[pwl] = [ 0 0 1m $&vdd 30m $&vdd 130m $&vlow 830m $&vlow 840m $&vdd 900m $&vdd ]
+    let tstop = 900m
   end
   let tread = tstop - 0.1m
   if $case = 3
