@@ -48,7 +48,7 @@ xprs PSENSE PORN PHYST VSS sg13_hv_nmos w=0.3u l=1u ng=1
 * PSENSE moves at picoamperes, so the long p device limits the crossing current
 xpi1 PREL PSENSE VCTL VCTL sg13_hv_pmos w=0.3u l=4u ng=1
 xpi2 PREL PSENSE VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-* long devices slow PORB to about 100 ns, which ngspice follows more readily
+* long devices soften PORB's edge, which ngspice follows more readily
 xpi3 PORB PREL VCTL VCTL sg13_hv_pmos w=0.5u l=2u ng=1
 xpi4 PORB PREL VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1
 * PORN drives seven latches and the synchroniser

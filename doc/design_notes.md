@@ -191,7 +191,7 @@ PSENSE moves at picoamperes while PORN switches in nanoseconds. With the project
 flipped all six bits at PORN's edge, which the same case with `abstol=1e-15` did not show. The
 cold bench therefore runs with `abstol=1e-15 vntol=1e-7 chgtol=1e-17 trtol=1`. Even so, one of
 four mismatch samples at tt stopped at PORB's edge in the brown-out until the inverter that drives
-PORB got 2 µm long devices, which stretch that edge to about 100 ns. A scratch run of the header and latches with the whole converter's
+PORB got 2 µm long devices. PORB now falls in 2.6 µs (10% to 90%, tt, 10 µs ramp). A scratch run of the header and latches with the whole converter's
 settings (`abstol=1e-13` set, KLU, 1 ms maximum step, 10 µs ramp) ran through the release at
 every corner and held code 0. With ngspice's default abstol of 1e-12 it stopped at tt and ended
 with code 32 at ss_cold, so benches that carry these blocks need at least the abstol=1e-13 set.
