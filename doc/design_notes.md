@@ -190,11 +190,14 @@ PSENSE moves at picoamperes while PORN switches in nanoseconds. With the project
 'timestep too small' at PORN's edges in several cases, and in one 10 ms ramp at tt a latch
 flipped all six bits at PORN's edge, which the same case with `abstol=1e-15` did not show. The
 cold bench therefore runs with `abstol=1e-15 vntol=1e-7 chgtol=1e-17 trtol=1`. Even so, one of
-four mismatch samples at tt stopped at PORB's edge in the brown-out until the inverter that drives
-PORB got 2 µm long devices. PORB now falls in 2.6 µs (10% to 90%, tt, 10 µs ramp). A scratch run of the header and latches with the whole converter's
-settings (`abstol=1e-13` set, KLU, 1 ms maximum step, 10 µs ramp) ran through the release at
-every corner and held code 0. With ngspice's default abstol of 1e-12 it stopped at tt and ended
-with code 32 at ss_cold, so benches that carry these blocks need at least the abstol=1e-13 set.
+four mismatch samples at tt stopped at PORB's edge in the brown-out until the inverter that
+drives PORB got 2 µm long devices. PORB now falls in 2.6 µs (10% to 90%, tt, 10 µs ramp).
+
+A scratch run of the final header and latches with the whole converter's settings (gear, KLU,
+1 ms maximum step, 10 µs ramp, 30 ms) ran through the release at every corner and held code 0,
+both with the `abstol=1e-13` set and with ngspice's default tolerances. An earlier version,
+with the fast PORB inverter, stopped at tt and ended at code 32 at ss_cold with the default
+tolerances.
 
 A scratch copy of the ctrl bench with the abstol=1e-13 set (tt) stopped at 141 µs with trouble
 named at the pnpMPA, just as PSENSE crossed, where the old header stopped at 105 µs. Without the
