@@ -104,8 +104,8 @@ vstep step 0 pwl(
 + {1/fclk} 0) r=0 td={tfirst-20n}
 rstep step 0 1meg
 
-* second aid: breakpoints every 1 us from 20 us to 1 ms after VCTL starts. The power-on reset
+* second aid: breakpoints every 2 us from 20 us to 1 ms after VCTL starts. The power-on reset
 * settles at picoamperes some 0.1 to 1 ms after the ramp, and its switch would otherwise fall in
 * a quiet stretch where the step has grown to tens of us.
-vpor por 0 pulse(0 1m 20u 1n 1n 0.5u 1u 980)
+vpor por 0 pulse(0 1m 20u 1n 1n 2u 4u 245)
 rpor por 0 1meg
