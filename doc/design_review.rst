@@ -84,11 +84,12 @@ First reading
      - ``cold`` ramps VCTL from 0 V and prints the code and the energy into C_DD of the first
        cycles.
 
-Second reading
---------------
+Cases from a second reading of the plan
+---------------------------------------
 
-A second reading of the plan raised five more cases. Each line gives what the circuit does now and
-what covers it; runs named "scratch" were made outside CI while the blocks were drawn up.
+A second reading of the plan raised five more cases, numbered here 11 to 15 in the order they
+were raised. Each line gives what the circuit does now and what covers it; runs named "scratch"
+were made outside CI while the blocks were drawn up.
 
 .. list-table::
    :header-rows: 1
@@ -134,3 +135,81 @@ what covers it; runs named "scratch" were made outside CI while the blocks were 
        Scratch t2 deck at code 32 with VCTL tied to VOUT: t2 × (VOUT − 40 mV) moved by −4.4% at
        0.8 V and +9.2% at 1.1 V against 0.9 V.
      - Project row ``zcs_track`` (bench ``track``, pending with the whole-converter runs).
+
+Second reading of the circuits
+------------------------------
+
+The first circuits were read again, block by block and between blocks, by hand and beside a few
+whole-converter runs. These are the cases that the circuits failed, numbered as in that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The power-on reset was an RC delay, so a VCTL ramp slower than about 0.2 ms or a
+       brown-out left the latches at whatever code they powered up to, up to 63.
+     - The product never starts on a slow supply.
+     - A VCTL level detector with hysteresis in weak inversion, releasing near 0.67 V at
+       typical and asserting again some 85 mV lower.
+     - Project row ``cold_code`` (bench ``cold``): ramps of 10 µs, 1 ms and 10 ms and a
+       brown-out to 0.3 V, at every corner.
+   * - 12
+     - t1 drifted 12.9% at ss_cold, 0 °C, 0.8 V, because the ramp resistor was mostly rhigh and
+       the comparator's tail current fell at the slow, cold end.
+     - t1_drift missed.
+     - The ramp resistor is rppd with about 7% rhigh, and the comparator's delay is a small
+       share of t1.
+     - ``t1`` at every corner, including ff_hot at 0 °C and 1.1 V.
+   * - 13
+     - With VCTL tied to VOUT the t2 detector's trip point moved with VCTL, so t2 did not scale
+       as 1/(VOUT − VIN).
+     - Reverse current after a supply change.
+     - A detector whose threshold is set by device ratios in weak inversion, about 85 mV, so
+       it follows neither VCTL nor VOUT.
+     - ``t2`` prints the tracking error of code 32 (``track_err_pct``); project row
+       ``zcs_track`` at tt. The lock holds zcs_track at tt only.
+   * - 14
+     - The t2 span moved more than RC alone over the corners, and the top code fell short of
+       277 ns at ff_hot, 0.8 V.
+     - Impedance match and ZCS lost at the edge of the range.
+     - t2 spans about 21 to 625 ns at tt, 0.9 V.
+     - Project rows ``t2_span_short`` and ``t2_span_long`` at ss_cold and ff_hot, each at 0.8 V
+       and 1.1 V.
+   * - 15
+     - P0's turn-on and the ring after a short code: the body diode conducts at ss_cold, and LX
+       rings below −0.3 V.
+     - Efficiency at ss_cold, charge into the substrate.
+     - Not fixed yet.
+     - Every whole-converter bench prints ``lx_peak_v``, ``lx_low_v`` and ``diode_ns``; the rows
+       on the diode time and the lowest LX are not built (``signoff/pending``).
+   * - 16
+     - The level shifter's pull-down has about 1 µA of margin at ss, 0 °C, 0.8 V, and the pump
+       bench counted only VPUMP.
+     - P0 may never turn on at ss_cold with no bench to show it.
+     - Not fixed yet.
+     - Pending: the pump bench does not yet fail a cycle in which P0's gate does not fall.
+   * - 17
+     - The whole converter did not run in ngspice.
+     - Every whole-converter row unmeasured.
+     - The substrate PNP's collector area, the search logic as its RTL through d_cosim, and
+       time-step aids where the switches move and where the reset settles (design notes,
+       "Whole-converter runs stop in ngspice").
+     - Every whole-converter bench prints ``cpu_s_per_cycle``; CI prints its run time.
+   * - 18
+     - Efficiency from ½ C_DD ΔV² is below the solver's tolerance on one cycle.
+     - Efficiency off by several points.
+     - Energy integrated from the currents through 0 V meters in series with C_DD and the
+       electrode.
+     - ``tests/test_waveform.py`` on known waveforms; ``main`` and ``eff``.
+   * - 19
+     - A row with samples and no corners ran at tt only.
+     - Three binding rows unjudged at two corners.
+     - The locked file holds each at every corner and adds a mismatch row at tt.
+     - signoff's own report lists a run at each corner.
+
