@@ -2,13 +2,12 @@ mainboost ctrl: power from VCTL over one held cycle
 .param tcode=8 tfirst=1m tsearch=0.5m vout0={vdd}
 .include benches/converter.inc
 
-* hold mode throughout; VPUMP starts near its settled value and has three cycles to settle
+* hold mode throughout, from cold like main; VPUMP has nine cycles to settle
 vctl VCTL 0 pwl(0 0 10u {vdd})
 vsearch search0 0 0
 xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP mainboost
-.ic v(VOUT)={vdd} v(VPUMP)={1.9*vdd} v(xdut.xcore.VMAX)={1.9*vdd} v(xdut.xcore.xhigh.G)={1.9*vdd}
-.csparam tstop={tfirst+4/fclk-0.2m}
-.csparam from={tfirst+3/fclk-0.5m}
+.csparam tstop={tfirst+10/fclk-0.2m}
+.csparam from={tfirst+9/fclk-0.5m}
 .csparam period={1/fclk}
 
 .control
