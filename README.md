@@ -24,16 +24,21 @@ current.
 
 ## Results
 
-| row | limit | result | corner of the worst value | status |
-|---|---|---|---|---|
-| P0 leakage ratio, super cut-off over gate at VDD, 1.1 V, 60 °C | at most 0.1 | 0.026 (0.0023 at tt) | ss_cold | met, schematic |
-| VPUMP start-up to 1.6 VDD at 0.8 V | at most 60 cycles | 8 cycles (7 at tt) | ss_cold | met, schematic |
-| t1 drift over supply and temperature | at most 10% | 12.9% (8.2% at tt) | ss_cold, 0 °C, 0.8 V | missed, one ff_hot run stops early |
-| efficiency, control power, ZCS, main function | see `signoff/pending` | not measured | | whole-converter runs stop in ngspice |
+| row | limit | result | status |
+|---|---|---|---|
+| main function at typical (main_typ): efficiency over the last 5 of 20 cycles from cold, search acting | at least 40% | 53.2% at tt (`main`) | met, schematic |
+| efficiency at the main point, t1 trimmed (eff bench) | at least 40% | 48.7% at tt (`eff`); other corners and samples in `signoff/pending` | met at tt, schematic |
+| P0 leakage ratio, super cut-off over gate at VDD, 1.1 V, 60 °C | at most 0.1 | 0.026 worst, at ss_cold (0.0023 at tt, `leak`) | met, schematic |
+| VPUMP start-up to 1.6 VDD at 0.8 V | at most 60 cycles | 8 cycles worst, at ss_cold (7 at tt, `pump`) | met, schematic |
+| t1 drift over supply and temperature | at most 10% | 2.5% worst, at ss_cold, 0 °C, 0.8 V (`t1`) | met, schematic |
+| t2 span at ss_cold and ff_hot, 0.8 and 1.1 V (project rows) | code 0 at most 40 ns, code 63 at least 300 ns | 32.8 ns and 336 ns worst (`t2`) | met, schematic |
+| code after VCTL ramps and a brown-out (project row cold_code) | code 0 | 0 at every corner (`cold`) | met, schematic |
+| control power, ZCS, tracking, corners, mismatch, model, logic and flow rows | see `signoff/pending` | | open |
 
-All figures come from `signoff run signoff/mainboost.toml` on the schematic netlists, which
-include junction areas and estimated wire loads. The same run prints the span of t1: 1.24 to 7.1 µs in the
-tt run at 0 °C and 0.8 V, down to 0.75 µs in the ff_hot runs and up to 9.7 µs in the ss_cold runs.
+Each figure is from `signoff sim signoff/mainboost.toml BENCH` on the schematic netlists, which
+include junction areas and estimated wire loads; the CI run of `signoff run` repeats them. The
+whole-converter benches run the search logic as its RTL through d_cosim, and every other block on
+transistors.
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -44,7 +49,7 @@ make typ CODE=8 VEP=80m RELEC=1meg L=47u   # whole converter at typical, 20 cycl
 make test                                  # what CI runs
 ```
 
-`make typ` prints P_in, P_out, efficiency and Z_IN. `make test` regenerates the search logic's
+`make typ` prints P_in, P_out, efficiency and Z_IN; it takes about half an hour on one core. `make test` regenerates the search logic's
 netlist from its RTL, runs the measurement tests and the logic testbench, then runs
 `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
