@@ -31,7 +31,9 @@ build/cosim/zcs_search_preset63: rtl/zcs_search.sv benches/zcs_search_cosim.sv
 tables:
 	$(PYTHON) scripts/tables.py
 
-typ: cosim
+typ:
+	@$(PYTHON) scripts/typ.py --check --code '$(CODE)' --vep '$(VEP)' --relec '$(RELEC)' --inductor '$(L)'
+	@$(MAKE) --no-print-directory cosim
 	$(PYTHON) scripts/typ.py --code '$(CODE)' --vep '$(VEP)' --relec '$(RELEC)' --inductor '$(L)'
 
 unit:

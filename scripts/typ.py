@@ -29,6 +29,7 @@ def main():
     parser.add_argument("--vep", required=True)
     parser.add_argument("--relec", required=True)
     parser.add_argument("--inductor", required=True)
+    parser.add_argument("--check", action="store_true", help="check the arguments and stop")
     args = parser.parse_args()
 
     if not re.fullmatch(r"\d+", args.code) or not 0 <= int(args.code) <= 15:
@@ -42,6 +43,8 @@ def main():
     if relec is None or relec <= 0:
         fail(f"RELEC is not a positive resistance: '{args.relec}'")
     lind, resr = INDUCTORS[args.inductor.lower()]
+    if args.check:
+        return 0
 
     at = f"vep={vep:g},relec={relec:g},lind={lind:g},resr={resr:g},fclk=12.8,tcode={int(args.code)}"
     command = ["signoff", "sim", "signoff/mainboost.toml", "main", "--corner", "tt", "--at", at]
