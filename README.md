@@ -28,14 +28,16 @@ current.
 |---|---|---|---|
 | main function at typical (main_typ): efficiency over the last 5 of 20 cycles from cold, search acting | at least 40% | 53.2% at tt (`main`) | met, schematic |
 | efficiency at the main point, t1 trimmed (eff bench) | at least 40% | 48.7% at tt (`eff`); other corners and samples in `signoff/pending` | met at tt, schematic |
+| control power, SEARCH low, 0.9 V, 27 °C, standard-cell search logic on transistors | at most 1.5 nW | 0.64 nW at tt (`ctrl`) | met, schematic |
 | P0 leakage ratio, super cut-off over gate at VDD, 1.1 V, 60 °C | at most 0.1 | 0.026 worst, at ss_cold (0.0023 at tt, `leak`) | met, schematic |
 | VPUMP start-up to 1.6 VDD at 0.8 V | at most 60 cycles | 8 cycles worst, at ss_cold (7 at tt, `pump`) | met, schematic |
 | t1 drift over supply and temperature | at most 10% | 2.5% worst, at ss_cold, 0 °C, 0.8 V (`t1`) | met, schematic |
 | t2 span at ss_cold and ff_hot, 0.8 and 1.1 V (project rows) | code 0 at most 40 ns, code 63 at least 300 ns | 32.8 ns and 336 ns worst (`t2`) | met, schematic |
 | code after VCTL ramps and a brown-out (project row cold_code) | code 0 | 0 at every corner (`cold`) | met, schematic |
-| control power, ZCS, tracking, corners, mismatch, model, logic and flow rows | see `signoff/pending` | | open |
+| ZCS, tracking, corners, mismatch, model, logic and flow rows | see `signoff/pending` | | open |
 
-Each figure is from `signoff sim signoff/mainboost.toml BENCH` on the schematic netlists, which
+Each figure is from `signoff sim signoff/mainboost.toml BENCH` (control power from the CI run of
+`signoff run`) on the schematic netlists, which
 include junction areas and estimated wire loads; the CI run of `signoff run` repeats them. The
 whole-converter benches run the search logic as its RTL through d_cosim, and every other block on
 transistors.
