@@ -19,7 +19,7 @@ tran 10u $&tstop 0 1m uic
 let to = from + period
 meas tran q_ctl integ i(vctl) from=$&from to=$&to
 meas tran vpump_v find v(VPUMP) at=$&from
-let p_ctl_nw = -1e9*q_ctl*v(VCTL)[length(v(VCTL))-1]/period
-print p_ctl_nw vpump_v
+let p_ctrl_nw = -1e9*q_ctl*v(VCTL)[length(v(VCTL))-1]/period
+print p_ctrl_nw vpump_v
 .endc
 .end
