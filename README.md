@@ -36,9 +36,9 @@ current.
 | code after VCTL ramps and a brown-out (project row cold_code) | code 0 | 0 at every corner (`cold`) | met, schematic |
 | ZCS, tracking, corners, mismatch, model, logic and flow rows | see `signoff/pending` | | open |
 
-Each figure is from `signoff sim signoff/mainboost.toml BENCH` (control power from the CI run of
-`signoff run`) on the schematic netlists, which
-include junction areas and estimated wire loads; the CI run of `signoff run` repeats them. The
+Each figure is from `signoff sim signoff/mainboost.toml BENCH` on the schematic netlists, which
+include junction areas and estimated wire loads; the CI run of `signoff run` (67 minutes on this
+machine) repeats them. The
 whole-converter benches run the search logic as its RTL through d_cosim, and every other block on
 transistors.
 
