@@ -8,6 +8,34 @@ import waveform as wf
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
+RUN = """
+* control supply ramps up, VPUMP from 0 V, the search logic as its RTL
+vctl VCTL 0 pwl(0 0 10u {vdd})
+xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP
++ READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL mb_converter
+xlogic READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL 0 search_rtl
+vsearch search0 0 pwl(@SEARCH@)
+.csparam tstop=@TSTOP@
+.control
+set num_threads=1
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4 itl4=100 klu
+save @WAVES@
+tran 10u $&tstop 0 1m uic
+shell python3 $ROOT/scripts/cpu_time.py
+wrdata @NAME@.dat @WAVES@
+.endc
+"""
+
+
+def converter_run(name, search, tstop, waves):
+    """A whole-converter run from cold: SEARCH as a PWL, the end time, and the waves it writes."""
+    return (RUN.replace("@SEARCH@", search).replace("@TSTOP@", tstop)
+            .replace("@WAVES@", " ".join(waves)).replace("@NAME@", name))
+
+
 def deck(title, conditions, body, fixture=True):
     lines = [title,
              f".include {os.environ['SIGNOFF_HEADER']}",

@@ -11,7 +11,7 @@ import sys
 
 import measure
 import waveform as wf
-from decks import deck, simulate
+from decks import converter_run, deck, simulate
 
 SEARCH_CYCLES = 7
 HELD_CYCLES = 5
@@ -53,28 +53,10 @@ end
 .endc
 """
 
-RUN = """
-* control supply ramps up, VPUMP from 0 V, the search logic as its RTL
-vctl VCTL 0 pwl(0 0 10u {vdd})
-xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP
-+ READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL mb_converter
-xlogic READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL 0 search_rtl
-vsearch search0 0 pwl(0 0 {tsearch} 0 {tsearch+10n} {vdd} {tfirst+(searching-0.5)/fclk} {vdd} {tfirst+(searching-0.5)/fclk+10n} 0)
-.csparam tstop={tfirst+(searching+held)/fclk-0.2m}
-.control
-set num_threads=1
-set xtrtol=7
-set wr_singlescale
-set wr_vecnames
-option method=gear reltol=1e-4 itl4=100 klu
-save v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g) v(xdut.PH1)
-+ @n.xdut.xlow.xn0.nsg13_hv_nmos[ids] v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
-tran 10u $&tstop 0 1m uic
-shell python3 $ROOT/scripts/cpu_time.py
-wrdata eff.dat v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g) v(xdut.PH1)
-+ @n.xdut.xlow.xn0.nsg13_hv_nmos[ids] v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
-.endc
-"""
+WAVES = ["v(CLK)", "v(LX)", "v(VIN)", "v(VOUT)", "i(lind)", "i(velec)", "i(vcdd)", "v(xdut.xhigh.g)", "v(xdut.PH1)",
+         "@n.xdut.xlow.xn0.nsg13_hv_nmos[ids]"] + [f"v(xdut.C_{bit})" for bit in range(6)]
+SEARCH = ("0 0 {tsearch} 0 {tsearch+10n} {vdd} {tfirst+(searching-0.5)/fclk} {vdd} "
+          "{tfirst+(searching-0.5)/fclk+10n} 0")
 
 
 def impedance(t1, conditions):
@@ -125,7 +107,8 @@ def main():
 
         conditions.update(tfirst=1e-3, tsearch=0.5e-3, tcode=code, vout0=conditions["vdd"],
                           searching=SEARCH_CYCLES, held=HELD_CYCLES)
-        simulate("eff", deck("mainboost eff: search, hold and efficiency", conditions, RUN))
+        run = converter_run("eff", SEARCH, "{tfirst+(searching+held)/fclk-0.2m}", WAVES)
+        simulate("eff", deck("mainboost eff: search, hold and efficiency", conditions, run))
         directory = os.environ["SIGNOFF_DIR"]
         columns = wf.read_wrdata(os.path.join(directory, "eff.dat"), measure.WAVES + measure.CODE_WAVES + ["v(xdut.ph1)"])
         figures, rows = measure.converter_figures(columns, conditions["vdd"], conditions["fclk"], held=HELD_CYCLES)

@@ -10,33 +10,12 @@ import sys
 
 import measure
 import waveform as wf
-from decks import deck, simulate
+from decks import converter_run, deck, simulate
 
 SEARCH_CYCLES = 10
 
-RUN = """
-* control supply ramps up, VPUMP from 0 V, the search logic as its RTL
-vctl VCTL 0 pwl(0 0 10u {vdd})
-xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP
-+ READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL mb_converter
-xlogic READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL 0 search_rtl
-
-vsearch search0 0 pwl(0 0 @PWL@)
-.csparam tstop={tfirst+(hold+searching)/fclk-0.2m}
-.control
-set num_threads=1
-set xtrtol=7
-set wr_singlescale
-set wr_vecnames
-option method=gear reltol=1e-4 itl4=100 klu
-save v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g) v(SEARCH) v(xdut.STROBE)
-+ v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
-tran 10u $&tstop 0 1m uic
-shell python3 $ROOT/scripts/cpu_time.py
-wrdata @NAME@.dat v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g) v(SEARCH) v(xdut.STROBE)
-+ v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
-.endc
-"""
+WAVES = ["v(CLK)", "v(LX)", "v(VIN)", "v(VOUT)", "i(lind)", "i(velec)", "i(vcdd)", "v(xdut.xhigh.g)", "v(SEARCH)",
+         "v(xdut.STROBE)"] + [f"v(xdut.C_{bit})" for bit in range(6)]
 
 # From code 0, the power-on reset's own, SEARCH rises before the first clock edge. For code 63 a
 # first SEARCH window loads it; the first cycle runs at 63, LEN falls at the falling clock edge,
@@ -54,7 +33,7 @@ def run(start):
     conditions.update(tfirst=1e-3, tsearch=0.5e-3, tcode=8, vout0=conditions["vdd"], hold=hold,
                       searching=SEARCH_CYCLES)
     name = f"zcs{start}"
-    body = RUN.replace("@NAME@", name).replace("@PWL@", search)
+    body = converter_run(name, "0 0 " + search, "{tfirst+(hold+searching)/fclk-0.2m}", WAVES)
     text = deck(f"mainboost zcs: search from code {start}", conditions, body)
     if start:
         text = text.replace("/build/cosim/zcs_search_cosim", f"/build/cosim/zcs_search_preset{start}")
