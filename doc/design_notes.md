@@ -107,6 +107,26 @@ of the main bench at tt (2 cycles each).
   that trip. The reset is replaced by a level detector that trips during the VCTL ramp, where the
   steps are small anyway.
 
+## Search logic through the bridges
+
+The first scratch runs with the RTL search logic searched 32, 16, 4 and then 7, skipping codes.
+The adc bridges had a 0.1 V band in which they give X, and READY crossing it went 0, X, 1: two
+rising edges for Icarus, so two decisions a cycle. The bridges now switch at VDD/2 with no band,
+and the wrapper in `benches/zcs_search_cosim.sv` reads X as 0 on every input. The next scratch
+run searched 32, 16, 8, 4 as it should.
+
+## CPU time under d_cosim
+
+Once d_cosim has loaded Icarus, ngspice's `rusage` prints nothing, so the first finished main run
+had no CPU figure and its measurement stopped. The decks now call `scripts/cpu_time.py` through
+`shell`, which reads the ngspice process's own CPU ticks from /proc.
+
+## Control power not read
+
+The ctrl bench printed its figure as `p_ctl_nw` while the control_power row reads `p_ctrl_nw`,
+so the CI run of this change found no value although the bench had measured 0.637 nW at tt. The
+bench now prints `p_ctrl_nw`; a rerun of ctrl at tt gave the same 0.637 nW and met the row.
+
 ## STROBE too late for a short t2
 
 The first whole-converter run to finish (main bench, tt, scratch copy) searched 32, 16, 8, 4, 2
