@@ -16,6 +16,7 @@ set numdgt=12
 option method=gear reltol=1e-4 itl4=100 klu
 save v(VCTL) i(vctl) v(VPUMP)
 tran 10u $&tstop 0 1m uic
+shell python3 $ROOT/scripts/cpu_time.py
 let to = from + period
 meas tran q_ctl integ i(vctl) from=$&from to=$&to
 meas tran vpump_v find v(VPUMP) at=$&from

@@ -185,16 +185,23 @@ def run(bench, directory, files):
         return figures
     if bench == "track":
         columns = wf.read_wrdata(files[0], SEARCH_WAVES)
-        return track_figures(columns, vdd)
+        figures = track_figures(columns, vdd)
+        figures["cpu_s_per_cycle"] = cpu_seconds(directory) / len(cycles(columns, vdd))
+        return figures
+    if bench == "ctrl":
+        return {"cpu_s_per_cycle": cpu_seconds(directory) / CTRL_CYCLES}
     raise wf.WaveformError(f"no measurement for bench {bench}")
 
 
-FILES = {"main": ["main.dat"], "net": ["net.dat"], "track": ["track.dat"]}
+FILES = {"main": ["main.dat"], "net": ["net.dat"], "track": ["track.dat"], "ctrl": []}
+
+# ctrl runs ten whole cycles from cold and writes no waveform
+CTRL_CYCLES = 10
 
 
 def main(argv):
     if len(argv) < 2 or argv[1] not in FILES:
-        print("usage: measure.py main|net|track [FILE ...]", file=sys.stderr)
+        print("usage: measure.py main|net|track|ctrl [FILE ...]", file=sys.stderr)
         return 2
     bench = argv[1]
     directory = os.environ.get("SIGNOFF_DIR", ".")
