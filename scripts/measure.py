@@ -128,16 +128,29 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def cpu_seconds(directory, log="run.log"):
-    """Simulator CPU time from the run's log, as scripts/cpu_time.py printed it."""
+# d_cosim only warns when Icarus cannot load the logic, and the run goes on with its outputs at 0
+COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator")
+
+
+def read_log(directory, log="run.log"):
+    """The simulator's log; a run in which the search logic did not load is an error."""
     path = os.path.join(directory, log)
     try:
         with open(path) as handle:
-            values = re.findall(r"^cpu_seconds ([0-9.]+)\s*$", handle.read(), re.M)
+            text = handle.read()
     except OSError:
         raise wf.WaveformError(f"cannot read {path}")
+    for failure in COSIM_FAILURES:
+        if failure in text:
+            raise wf.WaveformError(f"{path}: the search logic did not load ({failure})")
+    return text
+
+
+def cpu_seconds(directory, log="run.log"):
+    """Simulator CPU time from the run's log, as scripts/cpu_time.py printed it."""
+    values = re.findall(r"^cpu_seconds ([0-9.]+)\s*$", read_log(directory, log), re.M)
     if not values:
-        raise wf.WaveformError(f"{path}: no simulator time")
+        raise wf.WaveformError(f"{os.path.join(directory, log)}: no simulator time")
     return float(values[-1])
 
 
