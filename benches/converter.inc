@@ -35,7 +35,10 @@ rind lr LX {resr}
 * pad and board on LX, and the substrate PNP under P0's drain that the MOS model leaves out
 clx LX 0 5p
 * Emitter is P0's drain diffusion (about 570 um2), collector the substrate under P0's n-well.
-xpnp 0 VOUT LX pnpMPA a=600p p=100u ac=6000p pc=400u
+* The model's emitter resistance scales down with area to 33 mohm; 1 ohm stands for the drain
+* stripes' contacts. Without it ngspice stopped on this device in net's seventh cycle at tt.
+xpnp 0 VOUT lx_emitter pnpMPA a=600p p=100u ac=6000p pc=400u
+rpnp lx_emitter LX 1
 
 * C_DD precharged to vout0, the corner supply unless the bench ramps it
 * Both board capacitors carry an ESR of 20 mohm. Without it the solver cannot recover from a
