@@ -53,7 +53,16 @@ test: search cosim unit logic-sim
 	@echo "pending (signoff/pending):"
 	@cat signoff/pending
 
-corners core model logic datasheet:
+# drawn core: layout, DRC, LVS, extraction and each block's row on the extracted netlist
+# (the script needs the klayout module and gdstk)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+CORE_BLOCKS = mb_lshift
+
+core:
+	$(LAYOUT_PYTHON) layout/core.py $(CORE_BLOCKS)
+	for block in $(CORE_BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+
+corners model logic datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

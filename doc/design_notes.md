@@ -430,3 +430,46 @@ pnpMPA the same copy ran to 3 ms without a stop, past the release and the first 
 than at the reset. Note
 that this copy needed a 1 µs print step: with the bench's own 10 µs it stopped at the initial
 timepoint with the new header, where the old header got past it.
+
+# Drawn core
+
+The level shifter, the doubler and the highside are drawn by `layout/core.py` (`make core`). The
+transistors are the kit's KLayout PCells, written into the gdstk library as cells of their own,
+and every other shape is drawn in the script. Each block has its own configuration
+(`signoff/mb_lshift.toml` and so on) for DRC, LVS, extraction and one row on the block alone.
+
+## Estimated wire loads in the LVS schematic
+
+The schematics in `cells/` carry their estimated wire loads as plain capacitors, and the LVS
+check refuses a schematic with ideal elements. `make core` therefore writes a copy of each drawn
+cell without its `cw` lines to `build/lvs/`, and the block configuration names that copy. The
+schematics themselves keep the estimates, because the whole-converter configuration still
+simulates them.
+
+## Well ties in thick oxide
+
+The first level shifter had its n-well ties 0.3 µm inside the well and failed NW.e1: a tie inside
+ThickGateOx needs 0.62 µm of n-well around it. Every tie now brings its own well with 0.62 µm of
+margin.
+
+## Joined gates of unequal length
+
+The input inverter joins an nmos gate of 0.45 µm and a pmos gate of 0.4 µm. A joint as wide as
+both ran into the pmos active area (Gat.d, and Cnt.f at the pmos contacts next to it). The joint
+now stops at the end caps that the PCells draw, so only each device's own gate meets its active
+area.
+
+## Level shifter results
+
+Extracted, the shifter has 15 fF of wiring against the 13 fF that the schematic estimates, on
+310 µm². The lshift bench drives PH2 from an hv inverter and loads PH2H with the highside's arm
+inverter. The worst edge is PH2H rising with VMAX at VCTL, which is the cold start:
+
+| corner | worst delay | edge |
+|---|---|---|
+| tt | 34 ns | rise, VMAX = VCTL |
+| ss_cold | 178 ns | rise, VMAX = VCTL |
+| ff_hot | 11 ns | rise, VMAX = VCTL |
+
+At VMAX = 2 VCTL the shifter rises in 4.5 ns and falls in 2.1 ns at tt, and takes 11.0 ns and
+10.1 ns at ss_cold. The row asks for 300 ns, which keeps PH2H well inside the shortest t1.
