@@ -56,7 +56,7 @@ test: search cosim unit logic-sim
 # drawn core: layout, DRC, LVS, extraction and each block's row on the extracted netlist
 # (the script needs the klayout module and gdstk)
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-CORE_BLOCKS = mb_lshift
+CORE_BLOCKS = mb_lshift mb_doubler
 
 core:
 	$(LAYOUT_PYTHON) layout/core.py $(CORE_BLOCKS)

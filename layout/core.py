@@ -1,6 +1,7 @@
 """Layout of the mainboost core (mb_lshift, mb_doubler, mb_highside): devices from the kit's KLayout PCells, wiring in gdstk."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -93,17 +94,19 @@ def boxes(cell, layer):
 
 
 class Mos:
-    """A placed hv transistor: its strips, gates and active area in the parent's coordinates."""
+    """A placed hv transistor: strips in the PCell's order (source first), gates and active area in the parent's coordinates."""
 
-    def __init__(self, block, kind, w, l, ng, x, y, name):
-        self.kind, self.name, self.w, self.l, self.ng = kind, name, w, l, ng
+    def __init__(self, block, kind, w, l, ng, x, y, mirror=False):
+        self.kind, self.w, self.l, self.ng = kind, w, l, ng
         self.cell = transistor(block.kit, kind, w, l, ng)
-        block.place(self.cell, x, y)
+        block.place(self.cell, x, y, mirror)
+        sign = -1 if mirror else 1
         activ = max(boxes(self.cell, ACTIV), key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
-        self.x0, self.y0 = snap(activ[0][0] + x), snap(activ[0][1] + y)
-        self.x1, self.y1 = snap(activ[1][0] + x), snap(activ[1][1] + y)
-        self.strips = sorted(snap((box[0][0] + box[1][0]) / 2 + x) for box in boxes(self.cell, METAL1))
-        self.gates = sorted((snap(box[0][0] + x), snap(box[1][0] + x)) for box in boxes(self.cell, POLY))
+        self.x0, self.x1 = sorted(snap(x + sign * value) for value in (activ[0][0], activ[1][0]))
+        self.y0, self.y1 = snap(y + activ[0][1]), snap(y + activ[1][1])
+        self.strips = [snap(x + sign * value) for value in strip_centres(self.cell)]
+        self.gates = [tuple(sorted(snap(x + sign * value) for value in (box[0][0], box[1][0])))
+                      for box in sorted(boxes(self.cell, POLY))]
 
     @property
     def sources(self):
@@ -113,10 +116,61 @@ class Mos:
     def drains(self):
         return self.strips[1::2]
 
+    @property
+    def middle(self):
+        return (self.y0 + self.y1) / 2
 
-def strip_x(kit, kind, w, l, ng, which=1):
-    """x of a device's strip from its origin, to line devices up on a strip."""
-    return sorted(snap((box[0][0] + box[1][0]) / 2) for box in boxes(transistor(kit, kind, w, l, ng), METAL1))[which]
+
+def strip_centres(cell):
+    return sorted(snap((box[0][0] + box[1][0]) / 2) for box in boxes(cell, METAL1))
+
+
+def extent(kit, kind, w, l, ng=1):
+    """Active area of a device from its first drain strip: (left, right)."""
+    cell = transistor(kit, kind, w, l, ng)
+    activ = max(boxes(cell, ACTIV), key=lambda box: box[1][0] - box[0][0])
+    drain = strip_centres(cell)[1]
+    return snap(activ[0][0] - drain), snap(activ[1][0] - drain)
+
+
+class Column:
+    """An nmos with a pmos above it, their first drains on one Metal2 line at xd. Direction -1 mirrors the column."""
+
+    def __init__(self, block, xd, nmos, pmos, yp, direction=1, shared_gate=True):
+        kit, mirror = block.kit, direction < 0
+        self.n = Mos(block, "n", *nmos, xd - direction * strip_centres(transistor(kit, "n", *nmos))[1], 0, mirror)
+        self.p = Mos(block, "p", *pmos, xd - direction * strip_centres(transistor(kit, "p", *pmos))[1], yp, mirror)
+        self.xd = xd
+        self.x0, self.x1 = min(self.n.x0, self.p.x0), max(self.n.x1, self.p.x1)
+        block.strip_via(xd, self.n.middle)
+        block.strip_via(xd, self.p.middle)
+        block.vline(METAL2, xd, self.n.middle, self.p.middle, 0.3)
+        if shared_gate:
+            g0 = min(self.n.gates[0][0], self.p.gates[0][0])
+            g1 = max(self.n.gates[0][1], self.p.gates[0][1])
+            # The two gates can differ in length, so a joint as wide as both stops at the PCells' end caps.
+            block.box(POLY, g0, self.n.y1 + 0.18, g1, self.p.y0 - 0.18)
+
+    @staticmethod
+    def width(kit, nmos, pmos, direction=1):
+        """(left, right) of a column from its drain line."""
+        (n_left, n_right), (p_left, p_right) = extent(kit, "n", *nmos), extent(kit, "p", *pmos)
+        left, right = min(n_left, p_left), max(n_right, p_right)
+        return (left, right) if direction > 0 else (-right, -left)
+
+
+def pack(kit, specs, start, gaps, direction=1):
+    """Drain lines of columns laid from start towards +x (direction 1) or -x, with the given gaps between them."""
+    places, edge = [], start
+    for (nmos, pmos, column_direction), gap in zip(specs, gaps):
+        left, right = Column.width(kit, nmos, pmos, column_direction)
+        if direction > 0:
+            places.append(snap(edge - left))
+            edge = places[-1] + right + gap
+        else:
+            places.append(snap(edge - right))
+            edge = places[-1] + left - gap
+    return places
 
 
 # drawing
@@ -125,12 +179,10 @@ class Block:
     def __init__(self, kit, name):
         self.kit, self.name = kit, name
         self.top = gdstk.Cell(name)
-        self.references = []
 
-    def place(self, cell, x, y, rotation=0, mirror=False):
-        reference = gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation, x_reflection=mirror)
-        self.top.add(reference)
-        self.references.append(reference)
+    def place(self, cell, x, y, mirror=False):
+        # A reflection about the x axis, then half a turn, mirrors the cell in x.
+        self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=math.pi if mirror else 0, x_reflection=mirror))
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -147,12 +199,14 @@ class Block:
         self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
 
     def via(self, x, y, bottom=1, top=2):
-        """A stack of single cuts from metal bottom to metal top, with pads that meet every area rule."""
+        """A stack of single cuts from metal level bottom to top (6 is TopMetal1), with pads that meet the area rules."""
+        pads = {1: 0.15, 2: 0.195, 3: 0.195, 4: 0.195, 5: 0.31 if top == 6 else 0.195, 6: 0.82}
         for level in range(bottom, top):
-            self.box(VIAS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            half = 0.21 if level == 5 else 0.095
+            self.box(TOPVIA1 if level == 5 else VIAS[level - 1], x - half, y - half, x + half, y + half)
         for level in range(bottom, top + 1):
-            half = 0.15 if level == 1 else 0.195
-            self.box(METALS[level - 1], x - half, y - half, x + half, y + half)
+            half = pads[level]
+            self.box(TOPMETAL1 if level == 6 else METALS[level - 1], x - half, y - half, x + half, y + half)
 
     def poly_contact(self, x, y):
         """Contact on poly with a 0.3 um poly pad and a 0.3 um Metal1 pad."""
@@ -195,11 +249,36 @@ class Block:
         self.box(METAL1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
         self.via(x, y)
 
-    def write(self, path, extra=()):
+    def mim_array(self, x0, y0, columns, rows, side):
+        """cap_cmim units of side um, 0.6 um apart, on one Metal5 plate under one TopMetal1 plate. Returns the plates' box."""
+        unit = self.kit.cell("cmim", f"cmim_{side:g}".replace(".", "p"), w=f"{side:g}u", l=f"{side:g}u")
+        pitch = side + 0.6
+        for i in range(columns):
+            for j in range(rows):
+                self.place(unit, x0 + i * pitch, y0 + j * pitch)
+        plate = (x0 - 0.6, y0 - 0.6, x0 + columns * pitch, y0 + rows * pitch)
+        self.box(METAL5, *plate)
+        # TopMetal1 reaches 0.6 um past the outer MIM edges, so a strap leaving it stays clear of them (MIM.e)
+        self.box(TOPMETAL1, *plate)
+        return plate
+
+    def write(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.top, *self.top.dependencies(True), *extra)
+        library.add(self.top, *self.top.dependencies(True))
         path.parent.mkdir(parents=True, exist_ok=True)
         library.write_gds(str(path))
+
+
+def rails(block, segments, low, high, yp):
+    """Supply rails below the nmos row and above the pmos row, in segments of (x0, x1, net, tap) each, with their wells."""
+    for x0, x1, net, kind, y in segments:
+        rail = low if y < 0 else high
+        if kind:
+            block.tap(kind, x0, rail[0], x1, rail[1])
+        else:
+            block.box(METAL1, x0, rail[0], x1, rail[1])
+        if kind == "n":
+            block.box(NWELL, x0 - 0.62, yp - 0.62, x1 + 0.62, rail[1])
 
 
 # mb_lshift
@@ -209,88 +288,157 @@ def draw_lshift(kit):
     yp = 8.1
     tracks = {net: 4.6 + 0.7 * n for n, net in enumerate(["IN", "inb", "na", "nb", "nbb"])}
 
-    # columns: nmos below, pmos above, drains on one vertical line
-    columns = [("xin", 1, "xip", 2, 0.4), ("xm1", 4, "xm3", 0.5, 2), ("xm2", 4, "xm4", 0.5, 2),
-               ("xob", 1, "xobp", 2, 0.4), ("xon", 2, "xop", 4, 0.4)]
-    devices, x, left_edge = {}, 0.0, None
-    for n, (nname, nw, pname, pw, pl) in enumerate(columns):
-        n_drain = strip_x(kit, "n", nw, 0.45, 1)
-        p_drain = strip_x(kit, "p", pw, pl, 1)
-        # keep the left edge of the wider device at x
-        left = min(-n_drain, -p_drain)
-        origin = x - left
-        devices[nname] = Mos(block, "n", nw, 0.45, 1, origin - n_drain, 0, nname)
-        devices[pname] = Mos(block, "p", pw, pl, 1, origin - p_drain, yp, pname)
-        right = max(devices[nname].x1, devices[pname].x1)
-        # the VCTL well of the input inverter stands 1.8 um clear of the VMAX well
-        x = right + (4.2 if n == 0 else 1.2)
+    # input inverter, cross-coupled pair side by side, output buffer
+    specs = [((1, 0.45, 1), (2, 0.4, 1), 1), ((4, 0.45, 1), (0.5, 2, 1), 1), ((4, 0.45, 1), (0.5, 2, 1), 1),
+             ((1, 0.45, 1), (2, 0.4, 1), 1), ((2, 0.45, 1), (4, 0.4, 1), 1)]
+    # the VCTL well of the input inverter stands 1.8 um clear of the VMAX well
+    places = pack(kit, specs, 0, [4.2, 1.2, 1.2, 1.2, 0])
+    inv, m1m3, m2m4, buffer, output = [Column(block, x, n, p, yp, shared_gate=(k not in (1, 2)))
+                                       for k, (x, (n, p, _)) in enumerate(zip(places, specs))]
+    columns = [inv, m1m3, m2m4, buffer, output]
 
-    nmos = [devices[c[0]] for c in columns]
-    pmos = [devices[c[2]] for c in columns]
-    x_left = min(m.x0 for m in nmos + pmos) - 0.6
-    x_right = max(m.x1 for m in nmos + pmos) + 0.6
-    split = (devices["xip"].x1 + devices["xm3"].x0) / 2
+    # rails and wells
+    x_left, x_right = inv.x0 - 0.6, output.x1 + 0.6
+    split = (inv.x1 + m1m3.x0) / 2
+    low = (-1.5, -0.9)
+    high = (max(c.p.y1 for c in columns) + 0.9, max(c.p.y1 for c in columns) + 1.5)
+    rails(block, [(x_left, x_right, "VSS", "p", -1), (x_left, split - 1.6, "VCTL", "n", 1), (split + 1.6, x_right, "VMAX", "n", 1)],
+          low, high, yp)
+    block.box(NWELL, x_left - 0.62, yp - 0.62, split - 1.2, high[1])
+    block.box(NWELL, split + 1.2, yp - 0.62, x_right + 0.62, high[1])
+    block.box(TGO, x_left - 0.6, low[0] - 0.6, x_right + 0.6, high[1] + 0.6)
+    for column in columns:
+        block.vline(METAL1, column.n.sources[0], column.n.y0 + 0.1, low[1], 0.16)
+        block.vline(METAL1, column.p.sources[0], column.p.y1 - 0.1, high[0], 0.16)
 
-    # sources to the rails
-    rail_low = (-1.5, -0.9)
-    top = max(m.y1 for m in pmos)
-    rail_high = (top + 0.9, top + 1.5)
-    for m in nmos:
-        block.vline(METAL1, m.sources[0], m.y0 + 0.1, rail_low[1], 0.16)
-    for m in pmos:
-        block.vline(METAL1, m.sources[0], m.y1 - 0.1, rail_high[0], 0.16)
-    block.tap("p", x_left, rail_low[0], x_right, rail_low[1])
-    block.tap("n", x_left, rail_high[0], split - 1.6, rail_high[1])
-    block.tap("n", split + 1.6, rail_high[0], x_right, rail_high[1])
-
-    # wells
-    well_low = yp - 0.62
-    block.box(NWELL, x_left - 0.62, well_low, split - 1.2, rail_high[1])
-    block.box(NWELL, split + 1.2, well_low, x_right + 0.62, rail_high[1])
-    block.box(TGO, x_left - 0.6, rail_low[0] - 0.6, x_right + 0.6, rail_high[1] + 0.6)
-
-    # drains on Metal2 from nmos to pmos
-    for m_n, m_p in zip(nmos, pmos):
-        xd = m_n.drains[0]
-        yn = (m_n.y0 + m_n.y1) / 2
-        yq = (m_p.y0 + m_p.y1) / 2
-        block.strip_via(xd, yn)
-        block.strip_via(xd, yq)
-        block.vline(METAL2, xd, yn, yq, 0.3)
-
-    # gates
-    gate = {}
-    for (nname, _, pname, _, _), (n_net, p_net) in zip(columns, [("IN", "IN"), ("IN", "nb"), ("inb", "na"), ("nb", "nb"), ("nbb", "nbb")]):
-        m_n, m_p = devices[nname], devices[pname]
-        if n_net == p_net:
-            g0 = min(m_n.gates[0][0], m_p.gates[0][0])
-            g1 = max(m_n.gates[0][1], m_p.gates[0][1])
-            # the two gates differ in length, so the wide joint stays clear of both active areas
-            block.box(POLY, g0, m_n.y1 + 0.18, g1, m_p.y0 - 0.18)
-            x = block.gate_to(m_n, tracks[n_net])
-            gate.setdefault(n_net, []).append(x)
-        else:
-            gate.setdefault(n_net, []).append(block.gate_to(m_n, tracks[n_net]))
-            gate.setdefault(p_net, []).append(block.gate_to(m_p, tracks[p_net]))
-
-    # gate tracks on Metal1, each joined to its driving drain by a via
-    drivers = {"inb": nmos[0].drains[0], "na": nmos[1].drains[0], "nb": nmos[2].drains[0], "nbb": nmos[3].drains[0]}
-    for net, xs in gate.items():
+    # gates on Metal1 tracks, each joined to its driving drain line by a via
+    gates = {"IN": [block.gate_to(inv.n, tracks["IN"]), block.gate_to(m1m3.n, tracks["IN"])],
+             "inb": [block.gate_to(m2m4.n, tracks["inb"])],
+             "na": [block.gate_to(m2m4.p, tracks["na"])],
+             "nb": [block.gate_to(m1m3.p, tracks["nb"]), block.gate_to(buffer.n, tracks["nb"])],
+             "nbb": [block.gate_to(output.n, tracks["nbb"])]}
+    drivers = {"inb": inv.xd, "na": m1m3.xd, "nb": m2m4.xd, "nbb": buffer.xd}
+    for net, xs in gates.items():
         ends = xs + ([drivers[net]] if net in drivers else [])
         block.hline(METAL1, min(ends), max(ends), tracks[net], 0.3)
         if net in drivers:
             block.via(drivers[net], tracks[net])
 
     # ports
-    block.label(METAL1, "IN", min(gate["IN"]), tracks["IN"])
-    block.label(METAL2, "OUT", nmos[4].drains[0], (nmos[4].y1 + pmos[4].y0) / 2)
-    block.label(METAL1, "VSS", x_left + 0.5, sum(rail_low) / 2)
-    block.label(METAL1, "VCTL", x_left + 0.5, sum(rail_high) / 2)
-    block.label(METAL1, "VMAX", x_right - 0.5, sum(rail_high) / 2)
+    block.label(METAL1, "IN", gates["IN"][0], tracks["IN"])
+    block.label(METAL2, "OUT", output.xd, (output.n.y1 + output.p.y0) / 2)
+    block.label(METAL1, "VSS", x_left + 0.5, sum(low) / 2)
+    block.label(METAL1, "VCTL", x_left + 0.5, sum(high) / 2)
+    block.label(METAL1, "VMAX", x_right - 0.5, sum(high) / 2)
     return block
 
 
-BLOCKS = {"mb_lshift": draw_lshift}
+# mb_doubler
+
+def draw_doubler(kit):
+    block = Block(kit, "mb_doubler")
+    yp = 6.1
+    tracks = {net: 2.6 + 0.7 * n for n, net in enumerate(["CLK", "clkb", "clkd", "top_a", "top_b"])}
+
+    # Half A from the centre outwards: clock buffer, switch pair (xna, xpa), bottom-plate driver.
+    # Half B is its mirror image.
+    buffer, switch, driver = ((1, 0.45, 1), (1, 0.4, 1)), ((2, 0.45, 1), (2, 0.4, 1)), ((2, 0.45, 1), (8, 0.4, 1))
+    # the switch pair's VPUMP well stands 1.8 um clear of the VCTL wells beside it
+    gaps = [4.2, 4.2, 0]
+    half_a = pack(kit, [(*buffer, 1), (*switch, 1), (*driver, 1)], -1.5, gaps, direction=-1)
+    half_b = pack(kit, [(*buffer, -1), (*switch, -1), (*driver, -1)], 1.5, gaps, direction=1)
+    xi1, xa, da = [Column(block, x, n, p, yp) for x, (n, p) in zip(half_a, [buffer, switch, driver])]
+    xi2, xb, db = [Column(block, x, n, p, yp, direction=-1) for x, (n, p) in zip(half_b, [buffer, switch, driver])]
+    columns = [da, xa, xi1, xi2, xb, db]
+
+    # rails: VSS below and VCTL above the buffers and drivers, VCTL below and VPUMP above the switch pairs
+    low = (-1.5, -0.9)
+    high = (max(c.p.y1 for c in columns) + 0.9, max(c.p.y1 for c in columns) + 1.5)
+    cuts = [da.x0 - 0.6, (da.x1 + xa.x0) / 2, (xa.x1 + xi1.x0) / 2, (xi2.x1 + xb.x0) / 2, (xb.x1 + db.x0) / 2, db.x1 + 0.6]
+    nets = [("VSS", "VCTL"), ("VCTL", "VPUMP"), ("VSS", "VCTL"), ("VCTL", "VPUMP"), ("VSS", "VCTL")]
+    segments = []
+    for k, (bottom, top) in enumerate(nets):
+        x0 = cuts[k] + (0 if k == 0 else 1.6)
+        x1 = cuts[k + 1] - (0 if k == len(nets) - 1 else 1.6)
+        segments.append((x0 if bottom == "VSS" else cuts[k] + 0.5, x1 if bottom == "VSS" else cuts[k + 1] - 0.5,
+                         bottom, "p" if bottom == "VSS" else None, -1))
+        segments.append((x0, x1, top, "n", 1))
+    rails(block, segments, low, high, yp)
+    for k in range(len(nets)):
+        block.box(NWELL, cuts[k] + (-0.62 if k == 0 else 1.2), yp - 0.62, cuts[k + 1] - (-0.62 if k == len(nets) - 1 else 1.2), high[1])
+    block.box(TGO, cuts[0] - 0.6, low[0] - 0.6, cuts[-1] + 0.6, high[1] + 0.6)
+    for column in columns:
+        block.vline(METAL1, column.n.sources[0], column.n.y0 + 0.1, low[1], 0.16)
+        block.vline(METAL1, column.p.sources[0], column.p.y1 - 0.1, high[0], 0.16)
+
+    # VCTL bus above the rails, VSS bus below them
+    vctl_y, vss_y = high[1] + 1.0, low[0] - 1.0
+    block.hline(METAL2, cuts[0], cuts[-1], vctl_y, 0.6)
+    block.hline(METAL2, cuts[0], cuts[-1], vss_y, 0.6)
+    for x0, x1, net, kind, y in segments:
+        x = (x0 + x1) / 2
+        if net == "VCTL" and y > 0:
+            block.vline(METAL1, x, high[1], vctl_y, 0.3)
+            block.via(x, vctl_y)
+        if net == "VSS":
+            block.vline(METAL1, x, low[0], vss_y, 0.3)
+            block.via(x, vss_y)
+    for column in (xa, xb):
+        x = column.n.sources[0]
+        block.via(x, sum(low) / 2)
+        block.vline(METAL2, x, sum(low) / 2, vctl_y, 0.3)
+
+    # gates on Metal1 tracks, each joined to its driving drain line by a via
+    gates = {"CLK": [block.gate_to(xi1.n, tracks["CLK"])],
+             "clkb": [block.gate_to(xi2.n, tracks["clkb"]), block.gate_to(da.n, tracks["clkb"])],
+             "clkd": [block.gate_to(db.n, tracks["clkd"])],
+             "top_a": [block.gate_to(xb.n, tracks["top_a"])],
+             "top_b": [block.gate_to(xa.n, tracks["top_b"])]}
+    drivers = {"clkb": xi1.xd, "clkd": xi2.xd, "top_a": xa.xd, "top_b": xb.xd}
+    for net, xs in gates.items():
+        ends = xs + ([drivers[net]] if net in drivers else [xs[0] - 1.0])
+        block.hline(METAL1, min(ends), max(ends), tracks[net], 0.3)
+        if net in drivers:
+            block.via(drivers[net], tracks[net])
+
+    # pump capacitors beside the devices: 16 units of 55 um each, 48,400 um2 as in the schematic
+    pump_rows, pump_side = 4, 55
+    span = pump_rows * (pump_side + 0.6)
+    centre_y = da.n.middle
+    plate_a = block.mim_array(cuts[0] - 8 - span + 0.6, centre_y - span / 2 + 0.3, pump_rows, pump_rows, pump_side)
+    plate_b = block.mim_array(cuts[-1] + 8 + 0.6, centre_y - span / 2 + 0.3, pump_rows, pump_rows, pump_side)
+
+    # bottom plates on Metal5 to the drivers, top plates on TopMetal1 to the switch pairs
+    for plate, drive, pair in ((plate_a, da, xa), (plate_b, db, xb)):
+        inner = plate[2] if plate is plate_a else plate[0]
+        block.hline(METAL5, inner, drive.xd, centre_y, 2.0)
+        block.via(drive.xd, drive.n.middle, 2, 5)
+        block.hline(TOPMETAL1, inner, pair.xd, centre_y, 2.0)
+        block.via(pair.xd, pair.n.middle, 2, 6)
+
+    # decoupling above: 36 units of 68.665 um, 169,735 um2 against 169,744 in the schematic
+    decap_rows, decap_side = 6, 68.665
+    width = decap_rows * (decap_side + 0.6)
+    decap_y = max(plate_a[3], high[1]) + 6
+    decap = block.mim_array(-width / 2 + 0.3, decap_y + 0.6, decap_rows, decap_rows, decap_side)
+
+    # VPUMP from the switch pairs' rails up to the top plate, VSS from the bottom plate down the middle
+    for pair in (xa, xb):
+        x = pair.xd + 0.3 * (1 if pair is xa else -1)
+        block.via(x, sum(high) / 2, 1, 6)
+        block.vline(TOPMETAL1, x, sum(high) / 2, decap[1] + 1, 1.64)
+    block.via(0, vss_y, 2, 5)
+    block.vline(METAL5, 0, vss_y, decap[1] + 1, 2.0)
+
+    # ports
+    block.label(METAL1, "CLK", gates["CLK"][0] - 1.0, tracks["CLK"])
+    block.label(METAL2, "VCTL", cuts[0] + 0.5, vctl_y)
+    block.label(METAL2, "VSS", cuts[0] + 0.5, vss_y)
+    block.label(TOPMETAL1, "VPUMP", 0, decap[1] + 1)
+    return block
+
+
+BLOCKS = {"mb_lshift": draw_lshift, "mb_doubler": draw_doubler}
 
 
 def lvs_schematic(name, folder):

@@ -473,3 +473,39 @@ inverter. The worst edge is PH2H rising with VMAX at VCTL, which is the cold sta
 
 At VMAX = 2 VCTL the shifter rises in 4.5 ns and falls in 2.1 ns at tt, and takes 11.0 ns and
 10.1 ns at ss_cold. The row asks for 300 ns, which keeps PH2H well inside the shortest t1.
+
+## Doubler capacitors in units
+
+A single cap_cmim may hold at most 5625 µm² (MIM.g), so the schematic's 110 µm × 110 µm pump
+capacitors and 206 µm × 206 µm decoupling capacitors cannot be drawn as they are written. Each pump
+capacitor is drawn as 16 units of 55 µm and the decoupling capacitor as 36 units of 68.665 µm, on
+one Metal5 plate and under one TopMetal1 plate each. The areas agree with the schematic within
+0.01%, and LVS merges the units in parallel, so the schematic stays as it is. The TopMetal1 plate
+reaches 0.6 µm past the outer MIM edges, so the straps that leave it keep their distance from the
+MIM (MIM.e).
+
+## Doubler MIM area over the kit's recommendation
+
+The doubler holds 266,536 µm² of MIM, and the kit's deck runs its recommended rule MIM.gR, which
+allows 174,800 µm² on a whole chip. The doubler's DRC therefore reports MIM.gR on each of its 68
+units, and this is its only violation. The whole core is further over, with the highside's
+21,600 µm² and the timing generators' and header's capacitors added. The fix belongs to the
+schematic: the 255 pF decoupling capacitor can be an hv nmos capacitor in inversion (the model's
+7.4 nm oxide gives about 4.6 fF/µm² against 1.5 fF/µm² for the MIM), which leaves the pump
+capacitors, about 97,000 µm², as the doubler's only MIM.
+
+## Doubler results
+
+Extracted, the doubler has 1191 fF of wiring, most of it the two bottom plates to the substrate
+(380 fF each) against the 500 fF a plate that the schematic estimates. The doubler bench runs the
+extracted doubler with the level shifter and the highside as its load for 30 clock cycles from
+VPUMP = 0 V, and reads VPUMP just before the last P0 turn-off:
+
+| corner | VCTL = 0.8 V | VCTL = 1.1 V |
+|---|---|---|
+| tt | 1.948 VCTL | 1.943 VCTL |
+| ss_cold | 1.956 VCTL | 1.954 VCTL |
+| ff_hot | 1.743 VCTL | 1.774 VCTL |
+
+The row asks for 1.6 VCTL. The pump bench of the whole configuration gave 1.947 VCTL at tt and
+0.8 V on the schematic after 40 cycles, so 30 cycles are enough to settle.
