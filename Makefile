@@ -56,11 +56,11 @@ test: search cosim unit logic-sim
 # drawn core: layout, DRC, LVS, extraction and each block's row on the extracted netlist
 # (the script needs the klayout module and gdstk)
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-CORE_BLOCKS = mb_lshift mb_doubler
+CORE_BLOCKS = mb_lshift mb_doubler mb_highside
 
 core:
 	$(LAYOUT_PYTHON) layout/core.py $(CORE_BLOCKS)
-	for block in $(CORE_BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+	status=0; for block in $(CORE_BLOCKS); do signoff run signoff/$$block.toml || status=1; done; exit $$status
 
 corners model logic datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2

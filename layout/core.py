@@ -134,29 +134,54 @@ def extent(kit, kind, w, l, ng=1):
 
 
 class Column:
-    """An nmos with a pmos above it, their first drains on one Metal2 line at xd. Direction -1 mirrors the column."""
+    """An nmos with a pmos above it, either of them optional, their drains on one Metal2 line at xd.
+
+    Every drain strip of a device gets a via at the device's middle and a Metal2 bus, and the fingers' gates are joined
+    by a poly bar on the side that faces the other row. Direction -1 mirrors the column.
+    """
 
     def __init__(self, block, xd, nmos, pmos, yp, direction=1, shared_gate=True):
         kit, mirror = block.kit, direction < 0
-        self.n = Mos(block, "n", *nmos, xd - direction * strip_centres(transistor(kit, "n", *nmos))[1], 0, mirror)
-        self.p = Mos(block, "p", *pmos, xd - direction * strip_centres(transistor(kit, "p", *pmos))[1], yp, mirror)
-        self.xd = xd
-        self.x0, self.x1 = min(self.n.x0, self.p.x0), max(self.n.x1, self.p.x1)
-        block.strip_via(xd, self.n.middle)
-        block.strip_via(xd, self.p.middle)
-        block.vline(METAL2, xd, self.n.middle, self.p.middle, 0.3)
-        if shared_gate:
-            g0 = min(self.n.gates[0][0], self.p.gates[0][0])
-            g1 = max(self.n.gates[0][1], self.p.gates[0][1])
-            # The two gates can differ in length, so a joint as wide as both stops at the PCells' end caps.
-            block.box(POLY, g0, self.n.y1 + 0.18, g1, self.p.y0 - 0.18)
+        self.xd, self.n, self.p = xd, None, None
+        if nmos:
+            self.n = Mos(block, "n", *nmos, xd - direction * strip_centres(transistor(kit, "n", *nmos))[1], 0, mirror)
+        if pmos:
+            self.p = Mos(block, "p", *pmos, xd - direction * strip_centres(transistor(kit, "p", *pmos))[1], yp, mirror)
+        devices = [mos for mos in (self.n, self.p) if mos]
+        self.x0, self.x1 = min(mos.x0 for mos in devices), max(mos.x1 for mos in devices)
+        for mos in devices:
+            for x in mos.drains:
+                block.strip_via(x, mos.middle)
+            if len(mos.drains) > 1:
+                block.hline(METAL2, min(mos.drains), max(mos.drains), mos.middle, 0.4)
+            if mos.ng > 1:
+                y0, y1 = (mos.y1 + 0.18, mos.y1 + 0.48) if mos.kind == "n" else (mos.y0 - 0.48, mos.y0 - 0.18)
+                block.box(POLY, min(mos.gates[0][0], mos.gates[-1][0]), y0, max(mos.gates[0][1], mos.gates[-1][1]), y1)
+        if self.n and self.p:
+            block.vline(METAL2, xd, self.n.middle, self.p.middle, 0.3)
+            if shared_gate:
+                g0 = min(self.n.gates[0][0], self.p.gates[0][0])
+                g1 = max(self.n.gates[0][1], self.p.gates[0][1])
+                # The two gates can differ in length, so a joint as wide as both stops at the PCells' end caps.
+                block.box(POLY, g0, self.n.y1 + 0.18, g1, self.p.y0 - 0.18)
 
     @staticmethod
     def width(kit, nmos, pmos, direction=1):
         """(left, right) of a column from its drain line."""
-        (n_left, n_right), (p_left, p_right) = extent(kit, "n", *nmos), extent(kit, "p", *pmos)
-        left, right = min(n_left, p_left), max(n_right, p_right)
+        sides = [extent(kit, kind, *spec) for kind, spec in (("n", nmos), ("p", pmos)) if spec]
+        left, right = min(side[0] for side in sides), max(side[1] for side in sides)
         return (left, right) if direction > 0 else (-right, -left)
+
+
+def to_rails(block, columns, low, high, skip=()):
+    """Source strips down to the low rail (nmos) and up to the high rail (pmos)."""
+    for column in columns:
+        if column.n and column.n not in skip:
+            for x in column.n.sources:
+                block.vline(METAL1, x, column.n.y0 + 0.1, low[1], 0.16)
+        if column.p and column.p not in skip:
+            for x in column.p.sources:
+                block.vline(METAL1, x, column.p.y1 - 0.1, high[0], 0.16)
 
 
 def pack(kit, specs, start, gaps, direction=1):
@@ -235,6 +260,19 @@ class Block:
         self.contacts(x0, y0, x1, y1)
         self.box(METAL1, x0, y0, x1, y1)
 
+    def ring(self, kind, x0, y0, x1, y1, width=0.8):
+        """A closed tie ring of the given outer box: n+ in the well (n) or p+ in the substrate (p)."""
+        sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
+        for side in sides:
+            self.box(ACTIV, *side)
+            self.box(METAL1, *side)
+            if kind == "p":
+                self.box(PSD, side[0] - 0.1, side[1] - 0.1, side[2] + 0.1, side[3] + 0.1)
+        for side in sides[:2]:
+            self.contacts(side[0] + width, side[1], side[2] - width, side[3])
+        for side in sides[2:]:
+            self.contacts(*side)
+
     def gate_to(self, mos, y, finger=0, contact=True):
         """Run a gate's poly from its end to y, with a contact there."""
         g0, g1 = mos.gates[finger]
@@ -307,9 +345,7 @@ def draw_lshift(kit):
     block.box(NWELL, x_left - 0.62, yp - 0.62, split - 1.2, high[1])
     block.box(NWELL, split + 1.2, yp - 0.62, x_right + 0.62, high[1])
     block.box(TGO, x_left - 0.6, low[0] - 0.6, x_right + 0.6, high[1] + 0.6)
-    for column in columns:
-        block.vline(METAL1, column.n.sources[0], column.n.y0 + 0.1, low[1], 0.16)
-        block.vline(METAL1, column.p.sources[0], column.p.y1 - 0.1, high[0], 0.16)
+    to_rails(block, columns, low, high)
 
     # gates on Metal1 tracks, each joined to its driving drain line by a via
     gates = {"IN": [block.gate_to(inv.n, tracks["IN"]), block.gate_to(m1m3.n, tracks["IN"])],
@@ -367,9 +403,7 @@ def draw_doubler(kit):
     for k in range(len(nets)):
         block.box(NWELL, cuts[k] + (-0.62 if k == 0 else 1.2), yp - 0.62, cuts[k + 1] - (-0.62 if k == len(nets) - 1 else 1.2), high[1])
     block.box(TGO, cuts[0] - 0.6, low[0] - 0.6, cuts[-1] + 0.6, high[1] + 0.6)
-    for column in columns:
-        block.vline(METAL1, column.n.sources[0], column.n.y0 + 0.1, low[1], 0.16)
-        block.vline(METAL1, column.p.sources[0], column.p.y1 - 0.1, high[0], 0.16)
+    to_rails(block, columns, low, high)
 
     # VCTL bus above the rails, VSS bus below them
     vctl_y, vss_y = high[1] + 1.0, low[0] - 1.0
@@ -438,7 +472,140 @@ def draw_doubler(kit):
     return block
 
 
-BLOCKS = {"mb_lshift": draw_lshift, "mb_doubler": draw_doubler}
+# mb_highside
+
+def draw_highside(kit):
+    block = Block(kit, "mb_highside")
+
+    # P0: three rows of 100 fingers of 10 um, sources to Metal1 buses below, drains to Metal2 buses,
+    # gates joined by a poly bar above each row
+    rows, pitch, p0_x, p0_y = 3, 12.5, 0.0, -5.0
+    p0 = [Mos(block, "p", 1000, 0.4, 100, p0_x, p0_y + k * pitch) for k in range(rows)]
+    gate_end = max(p0[0].gates[-1]) + 1.2
+    lx_x = gate_end + 1.6
+    for row in p0:
+        left, right = min(min(gate) for gate in row.gates), max(max(gate) for gate in row.gates)
+        block.box(POLY, left, row.y1 + 0.18, right, row.y1 + 0.58)
+        for gate in row.gates:
+            block.contacts(gate[0], row.y1 + 0.22, gate[1], row.y1 + 0.54)
+        block.hline(METAL1, min(sum(gate) / 2 for gate in row.gates), gate_end, row.y1 + 0.38, 0.3)
+        block.via(gate_end, row.y1 + 0.38, 1, 3)
+        for x in row.sources:
+            block.vline(METAL1, x, row.y0 + 0.1, row.y0 - 0.6, 0.16)
+        for y in (row.y0 + 2.5, row.y0 + 7.5):
+            for x in row.drains:
+                block.strip_via(x, y)
+            block.hline(METAL2, min(row.drains), lx_x, y, 0.6)
+
+    # guard rings: n+ to VOUT in P0's well, p+ to VSS outside it
+    inner = (p0_x - 2.4, p0[0].y0 - 2.6, lx_x + 1.6, p0[-1].y1 + 2.4)
+    for row in p0:
+        block.hline(METAL1, inner[0] + 0.4, max(row.sources), row.y0 - 0.9, 0.6)
+    block.ring("n", *inner)
+    block.box(NWELL, inner[0] - 0.62, inner[1] - 0.62, inner[2] + 0.62, inner[3] + 0.62)
+    outer = (inner[0] - 2.4, inner[1] - 2.4, inner[2] + 2.4, inner[3] + 2.4)
+    block.ring("p", *outer)
+
+    # driver beside P0, in columns: nmos row from y = 0, pmos row from yp, tracks between them
+    yp = 16.9
+    names = ["LX", "A1", "a1b", "PH2H", "G", "s1", "VOUT", "VPUMP", "VSS"]
+    tracks = {net: 10.6 + 0.7 * n for n, net in enumerate(names)}
+    specs = [((120, 0.45, 12), (100, 0.4, 10)),  # xpd1, xpu
+             ((240, 0.45, 24), None),  # xpd2
+             (None, (0.5, 10, 1)),  # keeper
+             ((20, 0.45, 2), (20, 0.4, 2)),  # xa2n, xa2p
+             ((4, 0.45, 1), (4, 0.4, 1)),  # xa1n, xa1p
+             (None, (40, 0.4, 4)),  # xsa
+             (None, (40, 0.4, 4)),  # xsb
+             ((1, 0.45, 1), (2, 0.4, 1)),  # xs1n, xs1p
+             ((1, 0.45, 1), (2, 0.4, 1))]  # xs2n, xs2p
+    # the VCTL well of the P0OFF sense stands 1.8 um clear of the VMAX well
+    gaps = [1.2] * 6 + [4.2, 1.2, 0]
+    start = outer[2] + 4.0
+    places = pack(kit, [(n, p, 1) for n, p in specs], start, gaps)
+    columns = [Column(block, x, n, p, yp, shared_gate=bool(n and p)) for x, (n, p) in zip(places, specs)]
+    pull, lower, keeper, arm2, arm1, select_a, select_b, sense1, sense2 = columns
+
+    # rails: VSS below, VMAX and VCTL above; the series pull-down's upper device goes to node x instead
+    low = (-1.5, -0.9)
+    high = (max(c.p.y1 for c in columns if c.p) + 0.9, max(c.p.y1 for c in columns if c.p) + 1.5)
+    split = (select_b.x1 + sense1.x0) / 2
+    x_left, x_right = start - 0.6, sense2.x1 + 0.6
+    block.tap("p", x_left, low[0], x_right, low[1])
+    block.box(METAL1, outer[2] - 0.8, low[0], x_left, low[1])
+    rails(block, [(x_left, split - 1.6, "VMAX", "n", 1), (split + 1.6, x_right, "VCTL", "n", 1)], low, high, yp)
+    block.box(NWELL, x_left - 0.62, yp - 0.62, split - 1.2, high[1])
+    block.box(NWELL, split + 1.2, yp - 0.62, x_right + 0.62, high[1])
+    to_rails(block, columns, low, high, skip=[pull.n])
+    block.box(TGO, outer[0] - 0.6, outer[1] - 0.6, x_right + 0.6, max(outer[3], high[1]) + 0.6)
+
+    # node x: the upper pull-down's sources and the lower one's drains on one Metal2 bus
+    x_bus = 1.0
+    for x in pull.n.sources + lower.n.drains:
+        block.strip_via(x, x_bus)
+    block.hline(METAL2, min(pull.n.sources), max(lower.n.drains), x_bus, 0.4)
+
+    # gates
+    gates = {"A1": [block.gate_to(pull.n, tracks["A1"])],
+             "LX": [block.gate_to(lower.n, tracks["LX"])],
+             "VSS": [block.gate_to(keeper.p, tracks["VSS"])],
+             "a1b": [block.gate_to(arm2.n, tracks["a1b"])],
+             "PH2H": [block.gate_to(arm1.n, tracks["PH2H"])],
+             "VOUT": [block.gate_to(select_a.p, tracks["VOUT"])],
+             "VPUMP": [block.gate_to(select_b.p, tracks["VPUMP"])],
+             "G": [block.gate_to(sense1.n, tracks["G"])],
+             "s1": [block.gate_to(sense2.n, tracks["s1"])]}
+
+    # one-sided columns bring their drains down to their track
+    for column, net in ((keeper, "G"), (select_a, "VPUMP"), (select_b, "VOUT")):
+        block.vline(METAL2, column.xd, column.p.middle, tracks[net], 0.3)
+    drivers = {"A1": [arm2.xd], "a1b": [arm1.xd], "G": [pull.xd, keeper.xd], "s1": [sense1.xd], "VPUMP": [select_a.xd],
+               "VOUT": [select_b.xd]}
+
+    # P0's gate, drain and source come in from the left: G on Metal3, LX on Metal2, VOUT on Metal3 from the n+ ring
+    entry = outer[2] + 1.6
+    block.vline(METAL3, gate_end, p0[0].y1 + 0.38, max(p0[-1].y1 + 0.38, tracks["G"]), 0.4)
+    block.hline(METAL3, gate_end, entry, tracks["G"], 0.4)
+    block.via(entry, tracks["G"], 1, 3)
+    block.vline(METAL2, lx_x, p0[0].y0 + 2.5, p0[-1].y0 + 7.5, 0.6)
+    block.hline(METAL2, lx_x, entry, tracks["LX"], 0.4)
+    block.via(entry, tracks["LX"])
+    block.via(inner[2] - 0.4, tracks["VOUT"], 1, 3)
+    block.hline(METAL3, inner[2] - 0.4, entry, tracks["VOUT"], 0.4)
+    block.via(entry, tracks["VOUT"], 1, 3)
+    block.vline(METAL2, keeper.p.gates[0][0] + 1.0, sum(low) / 2, tracks["VSS"], 0.3)
+    block.via(keeper.p.gates[0][0] + 1.0, sum(low) / 2)
+    block.via(keeper.p.gates[0][0] + 1.0, tracks["VSS"])
+    for net, xs in gates.items():
+        ends = xs + drivers.get(net, []) + ([entry] if net in ("G", "LX", "VOUT") else [])
+        ends += [keeper.p.gates[0][0] + 1.0] if net == "VSS" else []
+        ends += [xs[0] - 1.0] if net == "PH2H" else []
+        block.hline(METAL1, min(ends), max(ends), tracks[net], 0.3)
+        for x in drivers.get(net, []):
+            block.via(x, tracks[net])
+
+    # VMAX store below: six units of 60 um, top plate to the VMAX rail, bottom plate to the p+ ring
+    plate = block.mim_array(outer[0] + 0.6, outer[1] - 8 - 2 * 60.6 + 0.6, 3, 2, 60)
+    vmax_x = (arm1.x0 + arm1.x1) / 2
+    block.via(vmax_x, sum(high) / 2, 1, 6)
+    block.vline(TOPMETAL1, vmax_x, plate[3] - 1, sum(high) / 2, 1.64)
+    vss_x = (outer[0] + outer[2]) / 2
+    block.via(vss_x, outer[1] + 0.4, 1, 5)
+    block.vline(METAL5, vss_x, plate[3] - 1, outer[1] + 0.4, 2.0)
+
+    # ports
+    block.label(METAL2, "LX", lx_x, p0[1].y0 + 2.5)
+    block.label(METAL1, "VOUT", inner[0] + 0.4, (inner[1] + inner[3]) / 2)
+    block.label(METAL1, "PH2H", gates["PH2H"][0] - 1.0, tracks["PH2H"])
+    block.label(METAL1, "VPUMP", gates["VPUMP"][0], tracks["VPUMP"])
+    block.label(METAL1, "VMAX", x_left + 0.5, sum(high) / 2)
+    block.label(METAL2, "P0OFF", sense2.xd, (sense2.n.y1 + sense2.p.y0) / 2)
+    block.label(METAL1, "VCTL", x_right - 0.5, sum(high) / 2)
+    block.label(METAL1, "VSS", x_right - 0.5, sum(low) / 2)
+    return block
+
+
+BLOCKS = {"mb_lshift": draw_lshift, "mb_doubler": draw_doubler, "mb_highside": draw_highside}
 
 
 def lvs_schematic(name, folder):

@@ -509,3 +509,39 @@ VPUMP = 0 V, and reads VPUMP just before the last P0 turn-off:
 
 The row asks for 1.6 VCTL. The pump bench of the whole configuration gave 1.947 VCTL at tt and
 0.8 V on the schematic after 40 cycles, so 30 cycles are enough to settle.
+
+## Highside floorplan
+
+P0 is drawn as three rows of the kit's pmos PCell, 100 fingers of 10 µm each, 78 µm × 10 µm a row.
+Each row's gates are joined by a poly bar above it with a contact on every finger, its sources run
+down to a Metal1 bus and its drains up to two Metal2 buses. The rows sit in one n-well at VOUT,
+which is ringed by an n+ tie to VOUT, and that ring by a p+ ring to VSS, so the holes and electrons
+that the body diode injects during the dead time are collected at the edge of the well. The
+source buses end on the n+ ring, which is VOUT's conductor. The gate leaves on Metal3 and LX on
+Metal2, over both rings.
+
+The driver stands to the right of the rings in columns: the pull-up and the upper pull-down, the
+LX-gated pull-down, the keeper, the two arm inverters, the supply selector and the P0OFF sense, with
+the nets on Metal1 tracks between the nmos and pmos rows. The series node x between the two
+pull-downs runs on its own Metal2 bus low in the nmos row, so that the upper pull-down's sources
+never touch the VSS rail. The VMAX store (six units of 60 µm) lies below, its top plate taken up to
+the VMAX rail on TopMetal1.
+
+## Highside results
+
+The extracted highside has 664 fF of wiring on 31,952 µm², against 357 fF of estimated loads in the
+schematic. P0's gate carries 314 fF (200 fF estimated) and LX 301 fF, which the schematic leaves
+to the bench's 5 pF. The highside bench builds 2.25 mA in a 47 µH inductor through a t1 of
+2.65 µs with an hv N0 of 6000 µm, lets LX go, and releases PH2H 123 ns later:
+
+| corner | LX above VOUT | P0 on after LX = VOUT | P0's gate swing |
+|---|---|---|---|
+| tt | 94 mV | 0.59 ns | 1.70 V |
+| ss_cold | 239 mV | 1.59 ns | 1.47 V |
+| ff_hot | 10 mV | before LX reaches VOUT | 2.09 V |
+
+"P0 on" is P0's gate at VOUT − 0.5 V, and the swing is from its lowest value in t2 to its value
+200 ns after PH2H falls, where it is back at VMAX at every corner. The row asks for LX to stay below
+VOUT + 0.4 V. Magic writes P0 as 300 separate fingers, so a bench that prints every 0.1 ns took
+almost 6 minutes at ss_cold; with a 20 ns maximum step and the solver's own refinement at the edges it
+takes 18 s at tt and gives the same figures within 0.3 mV.
