@@ -23,7 +23,6 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
-MIM = (36, 0)
 TGO = (44, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
@@ -31,7 +30,6 @@ VIA4 = (66, 0)
 METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
-BOUNDARY = (189, 4)
 TEXT = 25
 
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
@@ -52,14 +50,13 @@ class Kit:
         sys.path[:0] = [str(base), str(base / "pycell4klayout-api/source/python")]
         import pya
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-        self.pya = pya
         self.library = pya.Library.library_by_name("SG13_dev")
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.made = {}
 
     def cell(self, pcell, name, **values):
-        """One PCell variant as a gdstk cell. Texts are left out, as they would name nets in Magic."""
+        """One PCell variant as a gdstk cell, without its texts."""
         key = (pcell, tuple(sorted(values.items())))
         if key in self.made:
             return self.made[key]
@@ -72,8 +69,6 @@ class Kit:
         made = gdstk.Cell(name)
         for layer_index in self.layout.layer_indexes():
             info = self.layout.get_info(layer_index)
-            if info.layer == 63:
-                continue
             for shape in source.shapes(layer_index).each():
                 if shape.is_text():
                     continue
@@ -97,7 +92,7 @@ class Mos:
     """A placed hv transistor: strips in the PCell's order (source first), gates and active area in the parent's coordinates."""
 
     def __init__(self, block, kind, w, l, ng, x, y, mirror=False):
-        self.kind, self.w, self.l, self.ng = kind, w, l, ng
+        self.kind, self.ng = kind, ng
         self.cell = transistor(block.kit, kind, w, l, ng)
         block.place(self.cell, x, y, mirror)
         sign = -1 if mirror else 1
@@ -273,13 +268,12 @@ class Block:
         for side in sides[2:]:
             self.contacts(*side)
 
-    def gate_to(self, mos, y, finger=0, contact=True):
-        """Run a gate's poly from its end to y, with a contact there."""
-        g0, g1 = mos.gates[finger]
+    def gate_to(self, mos, y):
+        """Run a device's first gate from its end to y, with a contact there."""
+        g0, g1 = mos.gates[0]
         edge = mos.y1 if y > mos.y1 else mos.y0
         self.box(POLY, g0, edge, g1, y + (0.15 if y > edge else -0.15))
-        if contact:
-            self.poly_contact((g0 + g1) / 2, y)
+        self.poly_contact((g0 + g1) / 2, y)
         return (g0 + g1) / 2
 
     def strip_via(self, x, y):
@@ -308,7 +302,7 @@ class Block:
 
 
 def rails(block, segments, low, high, yp):
-    """Supply rails below the nmos row and above the pmos row, in segments of (x0, x1, net, tap) each, with their wells."""
+    """Supply rails in segments of (x0, x1, net, tie, side), below the nmos row (side -1) or above the pmos row (side 1)."""
     for x0, x1, net, kind, y in segments:
         rail = low if y < 0 else high
         if kind:
