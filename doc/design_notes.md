@@ -431,14 +431,14 @@ than at the reset. Note
 that this copy needed a 1 µs print step: with the bench's own 10 µs it stopped at the initial
 timepoint with the new header, where the old header got past it.
 
-# Drawn core
+## Drawn core
 
 The level shifter, the doubler and the highside are drawn by `layout/core.py` (`make core`). The
 transistors are the kit's KLayout PCells, written into the gdstk library as cells of their own,
 and every other shape is drawn in the script. Each block has its own configuration
 (`signoff/mb_lshift.toml` and so on) for DRC, LVS, extraction and one row on the block alone.
 
-## Estimated wire loads in the LVS schematic
+### Estimated wire loads in the LVS schematic
 
 The schematics in `cells/` carry their estimated wire loads as plain capacitors, and the LVS
 check refuses a schematic with ideal elements. `make core` therefore writes a copy of each drawn
@@ -446,20 +446,20 @@ cell without its `cw` lines to `build/lvs/`, and the block configuration names t
 schematics themselves keep the estimates, because the whole-converter configuration still
 simulates them.
 
-## Well ties in thick oxide
+### Well ties in thick oxide
 
 The first level shifter had its n-well ties 0.3 µm inside the well and failed NW.e1: a tie inside
 ThickGateOx needs 0.62 µm of n-well around it. Every tie now brings its own well with 0.62 µm of
 margin.
 
-## Joined gates of unequal length
+### Joined gates of unequal length
 
 The input inverter joins an nmos gate of 0.45 µm and a pmos gate of 0.4 µm. A joint as wide as
 both ran into the pmos active area (Gat.d, and Cnt.f at the pmos contacts next to it). The joint
 now stops at the end caps that the PCells draw, so only each device's own gate meets its active
 area.
 
-## Level shifter results
+### Level shifter results
 
 Extracted, the shifter has 15 fF of wiring against the 13 fF that the schematic estimates, on
 310 µm². The lshift bench drives PH2 from an hv inverter and loads PH2H with the highside's arm
@@ -474,7 +474,7 @@ inverter. The worst edge is PH2H rising with VMAX at VCTL, which is the cold sta
 At VMAX = 2 VCTL the shifter rises in 4.5 ns and falls in 2.1 ns at tt, and takes 11.0 ns and
 10.1 ns at ss_cold. The row asks for 300 ns, which keeps PH2H well inside the shortest t1.
 
-## Doubler capacitors in units
+### Doubler capacitors in units
 
 A single cap_cmim may hold at most 5625 µm² (MIM.g), so the schematic's 110 µm × 110 µm pump
 capacitors and 206 µm × 206 µm decoupling capacitors cannot be drawn as they are written. Each pump
@@ -484,7 +484,7 @@ one Metal5 plate and under one TopMetal1 plate each. The areas agree with the sc
 reaches 0.6 µm past the outer MIM edges, so the straps that leave it keep their distance from the
 MIM (MIM.e).
 
-## Doubler MIM area over the kit's recommendation
+### Doubler MIM area over the kit's recommendation
 
 The doubler holds 266,536 µm² of MIM, and the kit's deck runs its recommended rule MIM.gR, which
 allows 174,800 µm² on a whole chip. The doubler's DRC therefore reports MIM.gR on each of its 68
@@ -494,7 +494,7 @@ schematic: the 255 pF decoupling capacitor can be an hv nmos capacitor in invers
 7.4 nm oxide gives about 4.6 fF/µm² against 1.5 fF/µm² for the MIM), which leaves the pump
 capacitors, about 97,000 µm², as the doubler's only MIM.
 
-## Doubler results
+### Doubler results
 
 Extracted, the doubler has 1191 fF of wiring, most of it the two bottom plates to the substrate
 (380 fF each) against the 500 fF a plate that the schematic estimates. The doubler bench runs the
@@ -510,7 +510,7 @@ VPUMP = 0 V, and reads VPUMP just before the last P0 turn-off:
 The row asks for 1.6 VCTL. The pump bench of the whole configuration gave 1.947 VCTL at tt and
 0.8 V on the schematic after 40 cycles, so 30 cycles are enough to settle.
 
-## Highside floorplan
+### Highside floorplan
 
 P0 is drawn as three rows of the kit's pmos PCell, 100 fingers of 10 µm each, 78 µm × 10 µm a row.
 Each row's gates are joined by a poly bar above it with a contact on every finger, its sources run
@@ -527,7 +527,7 @@ pull-downs runs on its own Metal2 bus low in the nmos row, so that the upper pul
 never touch the VSS rail. The VMAX store (six units of 60 µm) lies below, its top plate taken up to
 the VMAX rail on TopMetal1.
 
-## Highside results
+### Highside results
 
 The extracted highside has 664 fF of wiring on 31,952 µm², against 357 fF of estimated loads in the
 schematic. P0's gate carries 314 fF (200 fF estimated) and LX 301 fF, which the schematic leaves
