@@ -34,8 +34,9 @@ xpa top_a top_b VPUMP VPUMP sg13_hv_pmos w=2u l=0.4u ng=1
 xpb top_b top_a VPUMP VPUMP sg13_hv_pmos w=2u l=0.4u ng=1
 
 * decoupling
-* 255 pF (229 pF bcs) holds a 12 pC step under 3% of 1.75 V
-xcd VPUMP VSS cap_cmim w=206u l=206u m=4
+* 64 pF with VMAX's own 32 pF holds the step at P0's turn-off near 4% of 1.75 V. A larger
+* store slowed the start-up: with 255 pF VMAX stayed below VOUT for four cycles from cold.
+xcd VPUMP VSS cap_cmim w=103u l=103u m=4
 
 * wire load estimate
 * bottom plates include about 1% of the MIM capacitance to substrate

@@ -15,22 +15,25 @@ xcm VMAX VSS cap_cmim w=60u l=60u m=6
 * arm buffer, VMAX domain
 xa1n a1b PH2H VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 xa1p a1b PH2H VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1
-xa2n A1 a1b VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xa2n A1 a1b VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
 xa2p A1 a1b VMAX VMAX sg13_hv_pmos w=20u l=0.4u ng=2
 
 * output stage
 * The pull-down runs through a device whose gate is LX, so P0 turns on only once N0 is off and LX is
 * rising. PH2H can then arm the driver early and the shifter's delay stays out of the dead time.
-xpu G A1 VMAX VMAX sg13_hv_pmos w=100u l=0.4u ng=10
+* The pull-up turns P0 off within about 1 ns once VMAX is up, and within a few ns on the
+* lower VMAX of the first cycles from cold, which STROBE's timing depends on.
+xpu G A1 VMAX VMAX sg13_hv_pmos w=200u l=0.4u ng=20
 xpd1 G A1 x VSS sg13_hv_nmos w=120u l=0.45u ng=12
 xpd2 x LX VSS VSS sg13_hv_nmos w=240u l=0.45u ng=24
 * keeper: holds P0 off while armed and LX stays low (no input), a few uA only during t2
 xkeep G VSS VMAX VMAX sg13_hv_pmos w=0.5u l=10u
 
 * P0OFF sense, VCTL domain
-* Trips near VCTL/2, below VOUT, so STROBE also works from cold while VMAX is only VOUT.
-xs1n s1 G VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xs1p s1 G VCTL VCTL sg13_hv_pmos w=2u l=0.4u ng=1
+* Trips below VCTL/2, as P0 turns off, so STROBE follows the turn-off closely and also works
+* from cold while VMAX is only VOUT.
+xs1n s1 G VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xs1p s1 G VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
 xs2n P0OFF s1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xs2p P0OFF s1 VCTL VCTL sg13_hv_pmos w=2u l=0.4u ng=1
 

@@ -88,19 +88,16 @@ xq2b t2b T2GO VSS VSS sg13_hv_nmos w=1u l=0.45u
 xq2c q2 set VCTL VCTL sg13_hv_pmos w=4u l=0.4u
 xq2d t2b T2GO q2 VCTL sg13_hv_pmos w=4u l=0.4u
 
-* STROBE from P0's real turn-off, a few ns after P0OFF
-* No added delay: with 0.3 mA left at turn-off the diode ends the current within some 30 ns
-* and LX falls back through VOUT, so a late STROBE reads a short t2 as a long one.
-xk1a stb T2DONE k1 VSS sg13_hv_nmos w=1u l=0.45u
-xk1b k1 P0OFF VSS VSS sg13_hv_nmos w=1u l=0.45u
+* STROBE from P0's real turn-off, two gates after P0OFF
+* With 0.3 mA left at turn-off the body diode ends the current within about 10 ns and LX falls
+* back through VOUT, so every ns between P0's turn-off and the comparator's sample reads a short
+* t2 as a long one. STROBE clocks the comparator directly and drives its tail.
+xk1a stb T2DONE k1 VSS sg13_hv_nmos w=2u l=0.45u
+xk1b k1 P0OFF VSS VSS sg13_hv_nmos w=2u l=0.45u
 xk1c stb T2DONE VCTL VCTL sg13_hv_pmos w=2u l=0.4u
 xk1d stb P0OFF VCTL VCTL sg13_hv_pmos w=2u l=0.4u
-xk2n stx stb VSS VSS sg13_hv_nmos w=1u l=0.45u
-xk2p stx stb VCTL VCTL sg13_hv_pmos w=2u l=0.4u
-xk3n sty stx VSS VSS sg13_hv_nmos w=1u l=0.45u
-xk3p sty stx VCTL VCTL sg13_hv_pmos w=2u l=0.4u
-xk4n STROBE sty VSS VSS sg13_hv_nmos w=2u l=0.45u
-xk4p STROBE sty VCTL VCTL sg13_hv_pmos w=4u l=0.4u
+xk4n STROBE stb VSS VSS sg13_hv_nmos w=4u l=0.45u
+xk4p STROBE stb VCTL VCTL sg13_hv_pmos w=8u l=0.4u
 
 * wire load estimate
 cw1 ckb VSS 2f
@@ -118,6 +115,4 @@ cw12 setb VSS 2f
 cw13 set VSS 2f
 cw14 t2b VSS 2f
 cw15 stb VSS 2f
-cw16 stx VSS 2f
-cw17 sty VSS 2f
 .ends mb_seq

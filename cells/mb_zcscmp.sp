@@ -1,27 +1,23 @@
 * mb_zcscmp: clocked ZCS comparator and LX edge sense
 .subckt mb_zcscmp LX VOUT STROBE EN UP READY LXHI VCTL VSS
 
-* clock only in search mode
-xe1a ckb STROBE e1 VSS sg13_hv_nmos w=2u l=0.45u
-xe1b e1 EN VSS VSS sg13_hv_nmos w=2u l=0.45u
-xe1c ckb STROBE VCTL VCTL sg13_hv_pmos w=2u l=0.4u
-xe1d ckb EN VCTL VCTL sg13_hv_pmos w=2u l=0.4u
-xe2n ck ckb VSS VSS sg13_hv_nmos w=4u l=0.45u
-xe2p ck ckb VCTL VCTL sg13_hv_pmos w=8u l=0.4u
-
+* clock
+* STROBE drives the tail and the reset devices itself, and EN sits in the tail, so the sample
+* follows P0's turn-off by two gates. Out of search mode the latch only resets.
 * StrongARM latch
 * hv input pair at 4 um x 1 um for a few mV of offset; LX can sit at VOUT + 0.8 V when t2 is short
-xtail tail ck VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+xtail tail STROBE ten VSS sg13_hv_nmos w=8u l=0.45u ng=2
+xten ten EN VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
 xi1 di1 LX tail VSS sg13_hv_nmos w=4u l=1u
 xi2 di2 VOUT tail VSS sg13_hv_nmos w=4u l=1u
 xx1 on op di1 VSS sg13_hv_nmos w=2u l=0.45u
 xx2 op on di2 VSS sg13_hv_nmos w=2u l=0.45u
 xy1 on op VCTL VCTL sg13_hv_pmos w=2u l=0.4u
 xy2 op on VCTL VCTL sg13_hv_pmos w=2u l=0.4u
-xr1 on ck VCTL VCTL sg13_hv_pmos w=2u l=0.4u
-xr2 op ck VCTL VCTL sg13_hv_pmos w=2u l=0.4u
-xr3 di1 ck VCTL VCTL sg13_hv_pmos w=1u l=0.4u
-xr4 di2 ck VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xr1 on STROBE VCTL VCTL sg13_hv_pmos w=2u l=0.4u
+xr2 op STROBE VCTL VCTL sg13_hv_pmos w=2u l=0.4u
+xr3 di1 STROBE VCTL VCTL sg13_hv_pmos w=1u l=0.4u
+xr4 di2 STROBE VCTL VCTL sg13_hv_pmos w=1u l=0.4u
 
 * decision latch: on falls when LX is above VOUT, UP = t2 too short
 xu1a UP on u1 VSS sg13_hv_nmos w=1u l=0.45u
@@ -68,8 +64,7 @@ xl2n LXHI lxb VSS VSS sg13_hv_nmos w=1u l=0.45u
 xl2p LXHI lxb VCTL VCTL sg13_hv_pmos w=2u l=0.4u
 
 * wire load estimate
-cw1 ckb VSS 2f
-cw2 ck VSS 5f
+cw1 ten VSS 1f
 cw3 on VSS 3f
 cw4 op VSS 3f
 cw5 di1 VSS 1f
