@@ -29,8 +29,11 @@ xhigh LX VOUT PH2H VPUMP VMAX P0OFF VCTL 0 mb_highside
 .control
 set num_threads=1
 set numdgt=12
+set wr_singlescale
+set wr_vecnames
 option method=gear reltol=1e-4 klu
 tran 10u $&tstop 0 1m uic
+wrdata pump.dat v(CLK) v(VMAX) v(xhigh.g)
 meas tran t_cross when v(VPUMP)=$&level rise=1
 let cycles = ceil((t_cross - 1m)/period)
 
@@ -42,6 +45,7 @@ meas tran vpump_v find v(VPUMP) when v(PH2)=$&half fall=last
 meas tran vpump_min min v(VPUMP) from=$&t_off to=$&t_end
 let droop_pct = 100*(vpump_v - vpump_min)/vpump_v
 let vpump_ratio = vpump_v/supply
+
 print cycles vpump_v vpump_ratio droop_pct
 .endc
 .end

@@ -185,8 +185,33 @@ CODE_WAVES = [f"v(xdut.c_{bit})" for bit in range(6)]
 SEARCH_WAVES = WAVES + ["v(search)", "v(xdut.strobe)"] + CODE_WAVES
 
 
+PUMP_WAVES = ["time", "v(clk)", "v(vmax)", "v(xhigh.g)"]
+
+
+def gate_misses(columns, vdd):
+    """Clock cycles in which P0's gate does not fall below VOUT - 0.5 V, or is not back within 5%
+    of VMAX by the next rising edge. VOUT is the bench's supply."""
+    time = columns["time"]
+    rises = wf.crossings(time, columns["v(clk)"], vdd / 2)
+    if len(rises) < 2:
+        raise wf.WaveformError("fewer than two clock edges")
+    misses = 0
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = (time >= start) & (time < end)
+        if not inside.any():
+            raise wf.WaveformError(f"no samples in the cycle from {start:.6g} s")
+        back = end - 1e-6
+        gate_back = np.interp(back, time, columns["v(xhigh.g)"])
+        vmax_back = np.interp(back, time, columns["v(vmax)"])
+        if columns["v(xhigh.g)"][inside].min() > vdd - 0.5 or gate_back < 0.95 * vmax_back:
+            misses += 1
+    return misses
+
+
 def run(bench, directory, files):
     vdd, fclk = condition("vdd"), condition("fclk")
+    if bench == "pump":
+        return {"gate_misses": gate_misses(wf.read_wrdata(files[0], PUMP_WAVES), vdd)}
     if bench in ("main", "net"):
         columns = wf.read_wrdata(files[0], WAVES)
         figures, rows = converter_figures(columns, vdd, fclk, held=5)
@@ -206,7 +231,7 @@ def run(bench, directory, files):
     raise wf.WaveformError(f"no measurement for bench {bench}")
 
 
-FILES = {"main": ["main.dat"], "net": ["net.dat"], "track": ["track.dat"], "ctrl": []}
+FILES = {"pump": ["pump.dat"], "main": ["main.dat"], "net": ["net.dat"], "track": ["track.dat"], "ctrl": []}
 
 # ctrl runs ten whole cycles from cold and writes no waveform
 CTRL_CYCLES = 10
@@ -214,7 +239,7 @@ CTRL_CYCLES = 10
 
 def main(argv):
     if len(argv) < 2 or argv[1] not in FILES:
-        print("usage: measure.py main|net|track|ctrl [FILE ...]", file=sys.stderr)
+        print("usage: measure.py pump|main|net|track|ctrl [FILE ...]", file=sys.stderr)
         return 2
     bench = argv[1]
     directory = os.environ.get("SIGNOFF_DIR", ".")
