@@ -123,6 +123,23 @@ def converter_figures(columns, vdd, fclk, held):
     }, rows
 
 
+def code0_figures(columns, vdd):
+    """LX stress in cycles that all run at the power-on code 0."""
+    rows = per_cycle(columns, cycles(columns, vdd), vdd)
+    if not rows:
+        raise wf.WaveformError("no cycle")
+    for row in rows:
+        if row["code"] != 0:
+            raise wf.WaveformError(f"code {row['code']} in the cycle at {row['start']:.4f} s, not 0")
+    return {
+        "lx_peak_v": max(row["lx_peak"] for row in rows),
+        "lx_low_v": min(row["lx_low"] for row in rows),
+        "diode_ns": 1e9 * max(row["diode"] for row in rows),
+        "ioff_pct": 100 * worst_ratio(rows),
+        "cycles": len(rows),
+    }
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -221,6 +238,11 @@ def run(bench, directory, files):
         if bench == "net":
             figures["p_net_nw"] = figures["p_out_nw"]
         return figures
+    if bench == "lx0":
+        columns = wf.read_wrdata(files[0], WAVES + CODE_WAVES)
+        figures = code0_figures(columns, vdd)
+        figures["cpu_s_per_cycle"] = cpu_seconds(directory) / figures.pop("cycles")
+        return figures
     if bench == "track":
         columns = wf.read_wrdata(files[0], SEARCH_WAVES)
         figures = track_figures(columns, vdd)
@@ -231,7 +253,7 @@ def run(bench, directory, files):
     raise wf.WaveformError(f"no measurement for bench {bench}")
 
 
-FILES = {"pump": ["pump.dat"], "main": ["main.dat"], "net": ["net.dat"], "track": ["track.dat"], "ctrl": []}
+FILES = {"pump": ["pump.dat"], "lx0": ["lx0.dat"], "main": ["main.dat"], "net": ["net.dat"], "track": ["track.dat"], "ctrl": []}
 
 # ctrl runs ten whole cycles from cold and writes no waveform
 CTRL_CYCLES = 10
@@ -239,7 +261,7 @@ CTRL_CYCLES = 10
 
 def main(argv):
     if len(argv) < 2 or argv[1] not in FILES:
-        print("usage: measure.py pump|main|net|track|ctrl [FILE ...]", file=sys.stderr)
+        print("usage: measure.py pump|lx0|main|net|track|ctrl [FILE ...]", file=sys.stderr)
         return 2
     bench = argv[1]
     directory = os.environ.get("SIGNOFF_DIR", ".")
