@@ -444,11 +444,11 @@ def draw_doubler(kit):
         block.hline(TOPMETAL1, inner, pair.xd, centre_y, 2.0)
         block.via(pair.xd, pair.n.middle, 2, 6)
 
-    # decoupling above: 36 units of 68.665 um, 169,735 um2 against 169,744 in the schematic
-    decap_rows, decap_side = 6, 68.665
-    width = decap_rows * (decap_side + 0.6)
+    # decoupling above, two rows as wide as the pump arrays: 16 units of 51.5 um, the schematic's four 103 um capacitors
+    decap_columns, decap_rows, decap_side = 8, 2, 51.5
+    width = decap_columns * (decap_side + 0.6)
     decap_y = max(plate_a[3], high[1]) + 6
-    decap = block.mim_array(-width / 2 + 0.3, decap_y + 0.6, decap_rows, decap_rows, decap_side)
+    decap = block.mim_array(-width / 2 + 0.3, decap_y + 0.6, decap_columns, decap_rows, decap_side)
 
     # VPUMP from the switch pairs' rails up to the top plate, VSS from the bottom plate down the middle
     for pair in (xa, xb):
@@ -504,14 +504,14 @@ def draw_highside(kit):
     yp = 16.9
     names = ["LX", "A1", "a1b", "PH2H", "G", "s1", "VOUT", "VPUMP", "VSS"]
     tracks = {net: 10.6 + 0.7 * n for n, net in enumerate(names)}
-    specs = [((120, 0.45, 12), (100, 0.4, 10)),  # xpd1, xpu
+    specs = [((120, 0.45, 12), (200, 0.4, 20)),  # xpd1, xpu
              ((240, 0.45, 24), None),  # xpd2
              (None, (0.5, 10, 1)),  # keeper
-             ((20, 0.45, 2), (20, 0.4, 2)),  # xa2n, xa2p
+             ((40, 0.45, 4), (20, 0.4, 2)),  # xa2n, xa2p
              ((4, 0.45, 1), (4, 0.4, 1)),  # xa1n, xa1p
              (None, (40, 0.4, 4)),  # xsa
              (None, (40, 0.4, 4)),  # xsb
-             ((1, 0.45, 1), (2, 0.4, 1)),  # xs1n, xs1p
+             ((2, 0.45, 1), (1, 0.4, 1)),  # xs1n, xs1p
              ((1, 0.45, 1), (2, 0.4, 1))]  # xs2n, xs2p
     # the VCTL well of the P0OFF sense stands 1.8 um clear of the VMAX well
     gaps = [1.2] * 6 + [4.2, 1.2, 0]
@@ -618,6 +618,7 @@ def picture(gds, png):
     view.load_layer_props(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
+    png.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(png), 800, 640)
 
 
