@@ -3,8 +3,9 @@ mb_doubler testbench: settled VPUMP with P0's driver as its load
 .include cells/mb_lshift.sp
 .include cells/mb_highside.sp
 
-vctl VCTL 0 {vdd}
-vout VOUT 0 {vdd}
+* supplies ramp up in 20 us: a step at the first time point with every node at 0 V stalls at 1.1 V
+vctl VCTL 0 pwl(0 0 20u {vdd})
+vout VOUT 0 pwl(0 0 20u {vdd})
 
 * clock through a real edge
 vclk clk0 0 pulse(0 {vdd} 1m 10n 10n {0.5/fclk} {1/fclk})
