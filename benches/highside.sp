@@ -54,6 +54,11 @@ else
   meas tran gate_end find v(xdut.G) at=$&t_end
   meas tran vmax_end find v(VMAX) at=$&t_end
   meas tran p0off_end find v(P0OFF) at=$&t_end
+  let t_gate_off = -1
+  let t_p0off = -1
+  let half = supply/2
+  meas tran t_gate_off when v(xdut.G)=$&supply rise=1 from=$&t_release
+  meas tran t_p0off when v(P0OFF)=$&half rise=1 from=$&t_release
   let lx_over_mv = 1e3*(lx_peak - supply)
   let turn_on_ns = 1e9*(t_on - t_lx)
   let gate_low_v = gate_low
@@ -61,6 +66,14 @@ else
   let p0off_pct = 100*p0off_end/supply
   let swing_v = gate_end - gate_low
   print lx_over_mv turn_on_ns gate_low_v gate_return_pct p0off_pct swing_v
+  * turn-off: PH2H down to P0's gate back at VOUT, and to P0OFF up
+  if t_gate_off > t_release and t_p0off > t_release
+    let turn_off_ns = 1e9*(t_gate_off - t_release)
+    let p0off_ns = 1e9*(t_p0off - t_release)
+    print turn_off_ns p0off_ns
+  else
+    echo "P0's gate did not return to VOUT, or P0OFF did not rise, after PH2H fell"
+  end
 end
 .endc
 .end
