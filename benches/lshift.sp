@@ -38,21 +38,33 @@ while run < 2
   let vin_half = supply/2
   let vout_half = ratio*supply/2
   let t_in_rise = -1
-  let t_out_rise = -1
   let t_in_fall = -1
+  let t_out_rise = -1
   let t_out_fall = -1
   meas tran t_in_rise when v(IN)=$&vin_half rise=1
-  meas tran t_out_rise when v(OUT)=$&vout_half rise=1
   meas tran t_in_fall when v(IN)=$&vin_half fall=1
-  meas tran t_out_fall when v(OUT)=$&vout_half fall=1
-  meas tran out_high find v(OUT) at=450n
-  meas tran out_low find v(OUT) at=950n
-  if t_in_rise < 0 or t_out_rise < t_in_rise or t_in_fall < 0 or t_out_fall < t_in_fall
+  if t_in_rise < 0 or t_in_fall < t_in_rise
     let failed = failed + 1
-    echo "VMAX at $&ratio VCTL: OUT did not follow IN"
+    echo "VMAX at $&ratio VCTL: IN did not switch"
   else
-    let rise_ns = 1e9*(t_out_rise - t_in_rise)
-    let fall_ns = 1e9*(t_out_fall - t_in_fall)
+    * A shifter that never flips is given the time it had as its delay, so the row fails with a figure.
+    meas tran t_out_rise when v(OUT)=$&vout_half rise=1 from=$&t_in_rise to=$&t_in_fall
+    if t_out_rise < 0
+      let rise_ns = 1e9*(t_in_fall - t_in_rise)
+      let fall_ns = 0
+      echo "VMAX at $&ratio VCTL: OUT did not rise while IN was high"
+    else
+      let rise_ns = 1e9*(t_out_rise - t_in_rise)
+      meas tran t_out_fall when v(OUT)=$&vout_half fall=1 from=$&t_in_fall
+      if t_out_fall < 0
+        let fall_ns = 1e9*(1e-6 - t_in_fall)
+        echo "VMAX at $&ratio VCTL: OUT did not fall after IN"
+      else
+        let fall_ns = 1e9*(t_out_fall - t_in_fall)
+      end
+    end
+    meas tran out_high find v(OUT) at=450n
+    meas tran out_low find v(OUT) at=950n
     let high_pct = 100*out_high/(ratio*supply)
     let low_mv = 1e3*out_low
     echo "VMAX at $&ratio VCTL: rise $&rise_ns ns, fall $&fall_ns ns, high at $&high_pct % of VMAX, low at $&low_mv mV"
