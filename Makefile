@@ -8,7 +8,7 @@ VEP ?= 80m
 RELEC ?= 1meg
 L ?= 47u
 
-.PHONY: all search cosim tables typ test unit logic-sim signoff corners core model logic datasheet clean
+.PHONY: all search cosim tables typ test unit logic-sim signoff corners core core-layout model logic datasheet clean
 
 all: search cosim
 
@@ -47,7 +47,7 @@ logic-sim:
 signoff:
 	signoff run signoff/mainboost.toml
 
-test: search cosim unit logic-sim
+test: search cosim unit logic-sim core
 	git diff --exit-code -- cells/mb_search.sp
 	signoff run signoff/mainboost.toml
 	@echo "pending (signoff/pending):"
@@ -57,10 +57,16 @@ test: search cosim unit logic-sim
 # (the script needs the klayout module and gdstk)
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORE_BLOCKS = mb_lshift mb_doubler mb_highside
+# e.g. SIGNOFF_FLAGS="-j 2" to share the machine
+SIGNOFF_FLAGS ?=
 
-core:
+# every block is signed off even after one fails, and make stops after the last
+core: core-layout
+	status=0; for block in $(CORE_BLOCKS); do signoff run $(SIGNOFF_FLAGS) signoff/$$block.toml || status=1; done; exit $$status
+
+# the faults planted in the block configurations redraw through this target
+core-layout:
 	$(LAYOUT_PYTHON) layout/core.py $(CORE_BLOCKS)
-	status=0; for block in $(CORE_BLOCKS); do signoff run signoff/$$block.toml || status=1; done; exit $$status
 
 corners model logic datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
