@@ -461,9 +461,10 @@ area.
 
 ### Level shifter results
 
-Extracted, the shifter has 15 fF of wiring against the 13 fF that the schematic estimates, on
+Extracted, the shifter has 14.7 fF of wiring against the 13 fF that the schematic estimates, on
 310 µm². The lshift bench drives PH2 from an hv inverter and loads PH2H with the highside's arm
-inverter. The worst edge is PH2H rising with VMAX at VCTL, which is the cold start:
+inverter. The worst edge is PH2H rising with VMAX at VCTL, which is the cold start (`signoff run
+signoff/mb_lshift.toml`, extracted):
 
 | corner | worst delay | edge |
 |---|---|---|
@@ -472,43 +473,55 @@ inverter. The worst edge is PH2H rising with VMAX at VCTL, which is the cold sta
 | ff_hot | 11 ns | rise, VMAX = VCTL |
 
 At VMAX = 2 VCTL the shifter rises in 4.5 ns and falls in 2.1 ns at tt, and takes 11.0 ns and
-10.1 ns at ss_cold. The row asks for 300 ns, which keeps PH2H well inside the shortest t1.
+10.1 ns at ss_cold. The row asks for 300 ns, which keeps PH2H well inside the shortest t1. When
+PH2H never rises while PH2 is high, the bench gives PH2's whole high time (about 400 ns) as the
+delay, so a shifter that does not switch fails the row with a figure instead of leaving it
+unmeasured.
 
 ### Doubler capacitors in units
 
 A single cap_cmim may hold at most 5625 µm² (MIM.g), so the schematic's 110 µm × 110 µm pump
-capacitors and 206 µm × 206 µm decoupling capacitors cannot be drawn as they are written. Each pump
-capacitor is drawn as 16 units of 55 µm and the decoupling capacitor as 36 units of 68.665 µm, on
-one Metal5 plate and under one TopMetal1 plate each. The areas agree with the schematic within
-0.01%, and LVS merges the units in parallel, so the schematic stays as it is. The TopMetal1 plate
-reaches 0.6 µm past the outer MIM edges, so the straps that leave it keep their distance from the
-MIM (MIM.e).
+capacitors and 103 µm × 103 µm decoupling capacitors cannot be drawn as they are written. Each
+pump capacitor is drawn as 16 units of 55 µm, and the four decoupling capacitors as 16 units of
+51.5 µm in two rows of eight above the devices, each group on one Metal5 plate and under one
+TopMetal1 plate. The areas equal the schematic's, and LVS merges the units in parallel, so the
+schematic stays as it is. The TopMetal1 plate reaches 0.6 µm past the outer MIM edges, so the
+straps that leave it keep their distance from the MIM (MIM.e).
 
 ### Doubler MIM area over the kit's recommendation
 
-The doubler holds 266,536 µm² of MIM, and the kit's deck runs its recommended rule MIM.gR, which
-allows 174,800 µm² on a whole chip. The doubler's DRC therefore reports MIM.gR on each of its 68
-units, and this is its only violation. The whole core is further over, with the highside's
-21,600 µm² and the timing generators' and header's capacitors added. The fix belongs to the
-schematic: the 255 pF decoupling capacitor can be an hv nmos capacitor in inversion (the model's
-7.4 nm oxide gives about 4.6 fF/µm² against 1.5 fF/µm² for the MIM), which leaves the pump
-capacitors, about 97,000 µm², as the doubler's only MIM.
+The first doubler held 266,536 µm² of MIM, with a decoupling store of four 206 µm × 206 µm
+capacitors (255 pF), and the kit's deck runs its recommended rule MIM.gR, which allows
+174,800 µm² on a whole chip. DRC reported MIM.gR on each of the 68 units. The schematic now has
+four 103 µm × 103 µm capacitors (64 pF), so the doubler holds 139,236 µm² and its DRC is clean.
+Summed over every cell in `cells/`, with the highside's 21,600 µm² and the capacitors of the
+timing generators, the header, the latches and the sequencer, the core has about 173,800 µm² of
+MIM. That is just under the rule, so any further MIM has to come out of another store.
+
+### Doubler bench stalls at 1.1 V
+
+After the smaller store, the doubler bench stopped at 1.1 V at tt and ff_hot with "timestep too
+small, initial timepoint" at CLK. The bench started with `uic` and stepped VCTL and VOUT to their
+full value at the first time point, with every inner node at 0 V. Both supplies now ramp from 0 V
+in 20 µs, well before the first clock edge at 1 ms, and every corner runs through.
 
 ### Doubler results
 
-Extracted, the doubler has 1191 fF of wiring, most of it the two bottom plates to the substrate
-(380 fF each) against the 500 fF a plate that the schematic estimates. The doubler bench runs the
+Extracted, the doubler has 1075 fF of wiring, most of it the two bottom plates to the substrate,
+against the 500 fF a plate that the schematic estimates. It takes 163,288 µm², the pump arrays on
+either side of the devices and the decoupling rows above them. The doubler bench runs the
 extracted doubler with the level shifter and the highside as its load for 30 clock cycles from
-VPUMP = 0 V, and reads VPUMP just before the last P0 turn-off:
+VPUMP = 0 V, and reads VPUMP just before the last P0 turn-off and its droop in the 20 µs after it
+(`signoff run signoff/mb_doubler.toml`):
 
-| corner | VCTL = 0.8 V | VCTL = 1.1 V |
-|---|---|---|
-| tt | 1.948 VCTL | 1.943 VCTL |
-| ss_cold | 1.956 VCTL | 1.954 VCTL |
-| ff_hot | 1.743 VCTL | 1.774 VCTL |
+| corner | VCTL = 0.8 V | VCTL = 1.1 V | droop at 0.8 V and 1.1 V |
+|---|---|---|---|
+| tt | 1.959 VCTL | 1.955 VCTL | 2.5%, 2.6% |
+| ss_cold | 1.963 VCTL | 1.963 VCTL | 2.7%, 2.3% |
+| ff_hot | 1.810 VCTL | 1.831 VCTL | 3.0%, 3.1% |
 
-The row asks for 1.6 VCTL. The pump bench of the whole configuration gave 1.947 VCTL at tt and
-0.8 V on the schematic after 40 cycles, so 30 cycles are enough to settle.
+The row asks for 1.6 VCTL. With the old 255 pF store the same bench gave 1.743 and 1.774 VCTL at
+ff_hot, so the smaller store also settles closer to its final value within the 30 cycles.
 
 ### Highside floorplan
 
@@ -520,28 +533,50 @@ that the body diode injects during the dead time are collected at the edge of th
 source buses end on the n+ ring, which is VOUT's conductor. The gate leaves on Metal3 and LX on
 Metal2, over both rings.
 
-The driver stands to the right of the rings in columns: the pull-up and the upper pull-down, the
-LX-gated pull-down, the keeper, the two arm inverters, the supply selector and the P0OFF sense, with
-the nets on Metal1 tracks between the nmos and pmos rows. The series node x between the two
-pull-downs runs on its own Metal2 bus low in the nmos row, so that the upper pull-down's sources
-never touch the VSS rail. The VMAX store (six units of 60 µm) lies below, its top plate taken up to
+The driver stands to the right of the rings in columns: the pull-up (200 µm in 20 fingers) over
+the upper pull-down, the LX-gated pull-down, the keeper, the two arm inverters, the supply
+selector and the P0OFF sense, with the nets on Metal1 tracks between the nmos and pmos rows. The
+series node x between the two pull-downs runs on its own Metal2 bus low in the nmos row, so that
+the upper pull-down's sources never touch the VSS rail. The VMAX store (six units of 60 µm) lies below, its top plate taken up to
 the VMAX rail on TopMetal1.
 
 ### Highside results
 
-The extracted highside has 664 fF of wiring on 31,952 µm², against 357 fF of estimated loads in the
-schematic. P0's gate carries 314 fF (200 fF estimated) and LX 301 fF, which the schematic leaves
-to the bench's 5 pF. The highside bench builds 2.25 mA in a 47 µH inductor through a t1 of
-2.65 µs with an hv N0 of 6000 µm, lets LX go, and releases PH2H 123 ns later:
+The extracted highside has 683 fF of wiring on 31,952 µm², against 357 fF of estimated loads in the
+schematic. The doubled pull-up and the wider second arm inverter fit in the columns beside P0
+without growing the block. The highside bench builds 2.25 mA in a 47 µH inductor through a t1 of
+2.65 µs with an hv N0 of 6000 µm, lets LX go, and releases PH2H 123 ns later (`signoff run
+signoff/mb_highside.toml`):
 
-| corner | LX above VOUT | P0 on after LX = VOUT | P0's gate swing |
-|---|---|---|---|
-| tt | 94 mV | 0.59 ns | 1.70 V |
-| ss_cold | 239 mV | 1.59 ns | 1.47 V |
-| ff_hot | 10 mV | before LX reaches VOUT | 2.09 V |
+| corner | LX above VOUT | P0 on after LX = VOUT | P0's gate swing | P0's gate back at VOUT | P0OFF high |
+|---|---|---|---|---|---|
+| tt | 96 mV | 0.60 ns | 1.70 V | 1.16 ns | 1.80 ns |
+| ss_cold | 241 mV | 1.60 ns | 1.46 V | 1.64 ns | 3.96 ns |
+| ff_hot | 10 mV | before LX reaches VOUT | 2.09 V | 0.81 ns | 1.07 ns |
 
 "P0 on" is P0's gate at VOUT − 0.5 V, and the swing is from its lowest value in t2 to its value
-200 ns after PH2H falls, where it is back at VMAX at every corner. The row asks for LX to stay below
+200 ns after PH2H falls, where it is back at VMAX at every corner. The last two columns are from
+PH2H falling through VMAX/2. The row asks for LX to stay below
 VOUT + 0.4 V. Magic writes P0 as 300 separate fingers, so a bench that prints every 0.1 ns took
-almost 6 minutes at ss_cold; with a 20 ns maximum step and the solver's own refinement at the edges it
-takes 18 s at tt and gives the same figures within 0.3 mV.
+almost 6 minutes at ss_cold. With a 20 ns maximum step it takes 18 s at tt and gives the same
+figures within 0.3 mV.
+
+### Planted faults
+
+The level shifter's and the highside's configurations each carry a `[[fault]]`, a patch under
+`tests/faults/` that `signoff run` applies to a copy of the project before the block is redrawn
+with `make core-layout`.
+
+| fault | configuration | slip | caught by |
+|---|---|---|---|
+| lshift_loads | mb_lshift | the cross-coupled loads written 2 µm wide and 0.5 µm long, in the schematic and the layout alike | lshift_delay: PH2H never rises with VMAX at 2 VCTL, about 401 ns at tt and ss_cold |
+| p0_gate_via | mb_highside | the via stack from P0's gate riser to the driver's G track left out | LVS: P0's gate and the driver's G are two nets. DRC stays clean |
+
+The transposed loads pass LVS, since both views agree, and only the bench finds them. At ff_hot the
+same shifter still switches, in 1.5 ns, so the fault shows only at tt and ss_cold.
+
+### Run time
+
+`make core` draws the three blocks in about 3 s and signs them off, faults included, in about
+4 minutes on two cores (`SIGNOFF_FLAGS="-j 2"`, fresh clone, empty HOME). Most of it is the
+doubler's six 30-cycle runs and the DRC of the three blocks. CI leaves signoff every core.
