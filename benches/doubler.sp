@@ -3,7 +3,7 @@ mb_doubler testbench: settled VPUMP with P0's driver as its load
 .include cells/mb_lshift.sp
 .include cells/mb_highside.sp
 
-* supplies ramp up in 20 us: a step at the first time point with every node at 0 V stalls at 1.1 V
+* supplies ramp over 20 us, because a step at the first time point with every node at 0 V stalls at 1.1 V
 vctl VCTL 0 pwl(0 0 20u {vdd})
 vout VOUT 0 pwl(0 0 20u {vdd})
 
