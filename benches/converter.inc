@@ -34,10 +34,12 @@ rind lr LX {resr}
 
 * pad and board on LX, and the substrate PNP under P0's drain that the MOS model leaves out
 clx LX 0 5p
-* Emitter is P0's drain diffusion (about 570 um2), collector the substrate under P0's n-well.
-* The model's emitter resistance scales down with area to 33 mohm; 1 ohm stands for the drain
-* stripes' contacts. Without it ngspice stopped on this device in net's seventh cycle at tt.
-xpnp 0 VOUT lx_emitter pnpMPA a=600p p=100u ac=6000p pc=400u
+* Emitter is P0's drain diffusion (about 600 um2) as 300 of the kit's 2 um2 units, collector the
+* substrate under P0's n-well. The model's reverse leakage grows with the square of a, so one
+* 600 um2 device leaked 40 nA at ff, bcs, 60 C where 300 units leak 0.13 nA.
+* The model's emitter resistance comes to 33 mohm; 1 ohm stands for the drain stripes' contacts.
+* Without it ngspice stopped on a single 600 um2 device in net's seventh cycle at tt.
+xpnp 0 VOUT lx_emitter pnpMPA a=2p p=6u ac=20p pc=18u m=300
 rpnp lx_emitter LX 1
 
 * C_DD precharged to vout0, the corner supply unless the bench ramps it
