@@ -138,6 +138,62 @@ STROBE follows P0OFF through three inverters. The same scratch run then searched
 7, 7 and tracked to code 9 and 10, with the current at turn-off within ±0.13 mA (6% of the peak)
 from the ninth cycle on.
 
+## Search parked a quarter of the peak short
+
+With STROBE fixed, the zcs bench at tt still ended its search from code 0 at code 15 with 24% of
+the peak left at P0's turn-off (CI run of the first landing). A scratch copy that saved P0's gate,
+P0OFF and STROBE showed why. In the first cycles from cold VMAX sat near VOUT, P0's gate took
+6 to 9 ns to pass 0.6 V, and STROBE came 14 to 17 ns after the gate left 0.3 V (8 ns once VMAX was
+up). A current left at turn-off runs down through the body diode at about 33 mA/µs, so any
+residual below about 0.5 mA, a quarter of the peak, was gone by the time the comparator looked,
+and LX was already falling back through VOUT. The search read every such cycle as too long.
+
+Four changes bring the sample to 4.4 to 7.9 ns after the turn-off (zcs, tt, scratch run):
+
+- STROBE is the NAND of T2DONE and P0OFF and one inverter, where it had three more inverters.
+- STROBE drives the comparator's tail and reset devices directly, and EN moved into the tail
+  stack. The gate pair that made the comparator's clock is gone.
+- P0's pull-up is twice as wide, and the P0OFF sense inverter trips lower, as P0 turns off.
+- The VPUMP store is 64 pF instead of 255 pF, so VMAX is above VOUT from the third cycle from
+  cold instead of the fifth (pump bench, tt, 0.8 V). The step at P0's turn-off is now 2.6% of
+  VPUMP, and the doubler meets the kit's MIM area rule.
+
+The zcs bench then held code 23 from code 0 and 24 from code 63, with 10.1% and 11.0% of the peak
+at turn-off from the ninth cycle on (tt, scratch run, before the substrate PNP below was changed).
+The residual that is still read as too long is about 8% of the peak, so the search settles there.
+
+## Substrate PNP leakage
+
+The fixture's PNP at P0's drain was one kit device with a 600 µm² emitter. At ff, bcs and 60 °C it
+drew 40 nA from VOUT into the substrate, 25 times the harvested power, and it was what sank the
+ff_hot rows. A DC sweep of the instance alone showed that the model's reverse current grows with
+the square of the emitter area parameter (0.45 pA at 2 µm², 45 pA at 20 µm², 40 nA at 600 µm²),
+which no junction does. The fixture now uses 300 of the kit's 2 µm² devices in parallel, which
+keeps the forward behaviour and leaks 0.13 nA at the same corner. A 1 Ω resistor in series with
+the emitter stands for the drain stripes' contacts; without it the single large device stopped
+ngspice in net's seventh cycle at tt.
+
+## Search logic not loaded
+
+A scratch copy of the repository without `make cosim` ran the zcs bench to the end with the code
+stuck at 0. ngspice only warns when d_cosim cannot open the Icarus image, and the bridges then
+drive every output low. Each whole-converter figure now reads the run's log and fails on that
+warning.
+
+## Pump bench windows
+
+The first per-cycle check of P0's gate in the pump bench read every second cycle from about
+cycle 13 on as a miss. The control language substitutes a vector into a command with six
+significant digits, so a 3.5 µs window at 1.09475 s had zero width. The check is now done in
+Python from the written waveform (`scripts/measure.py pump`), with tests on a known waveform.
+
+## Power-on release at 1.1 V
+
+The lx0 bench (code 0 at 1.1 V) stopped with 'timestep too small' 31 µs after the supply ramp at
+tt, where the power-on reset releases and its hysteresis loop regenerates. Tighter tolerances
+(`abstol=1e-13 vntol=1e-6 chgtol=1e-16`) in that deck, and a 100 fF capacitor on PREL in a scratch
+copy of the header, each ran through. The deck keeps the tolerances and the header is unchanged.
+
 ## t1 drift at the slow, cold corner
 
 The first t1 generator missed the drift row at ss_cold, 0 °C and 0.8 V (12.9% against the
