@@ -192,8 +192,9 @@ whole-converter runs. These are the cases that the circuits failed, numbered as 
      - The level shifter's pull-down has about 1 µA of margin at ss, 0 °C, 0.8 V, and the pump
        bench counted only VPUMP.
      - P0 may never turn on at ss_cold with no bench to show it.
-     - Not fixed yet.
-     - Pending: the pump bench does not yet fail a cycle in which P0's gate does not fall.
+     - The pump bench checks P0's gate in every cycle.
+     - Project row ``pump_gate`` (bench ``pump``): cycles in which P0's gate does not fall below
+       VOUT − 0.5 V and return to within 5% of VMAX, at every corner.
    * - 17
      - The whole converter did not run in ngspice.
      - Every whole-converter row unmeasured.
@@ -213,3 +214,50 @@ whole-converter runs. These are the cases that the circuits failed, numbered as 
      - The locked file holds each at every corner and adds a mismatch row at tt.
      - signoff's own report lists a run at each corner.
 
+
+Cases from a reading of the plan
+--------------------------------
+
+A further reading of the plan, without simulation, raised five cases. Each was run on the
+circuits as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Case
+     - Status
+     - Fix or finding
+     - Covered by
+   * - 1
+     - P0 cannot turn on in time if its turn-on chain starts from the LX edge.
+     - Already handled
+     - PH2H arms P0's driver through t1, and the driver's pull-down runs through a device whose
+       gate is LX, so P0's gate falls as LX rises without the shifter's delay.
+     - Every whole-converter bench prints ``diode_ns``; ``main`` at tt shows no body-diode
+       conduction in the held cycles.
+   * - 2
+     - Short t2 codes put about 1.8 V on N0.
+     - Held, for the ring
+     - N0 is an hv device, so 1.86 V at code 0 and 1.1 V is within its rating. The same case
+       rings LX to −0.43 V at tt, below the −0.3 V that the design review allows.
+     - Project row ``lx_low_code0`` (bench ``lx0``), pending.
+   * - 3
+     - The comparator gets no strobe until VPUMP is up.
+     - Already handled, then improved
+     - P0OFF trips below VCTL/2, so STROBE comes while VMAX equals VOUT. A late sample in those
+       cycles still biased the search, which the faster STROBE path and the smaller VPUMP store
+       mended (design notes, "Search parked a quarter of the peak short").
+     - ``zcs`` from code 0 and 63 prints the STROBE delays.
+   * - 4
+     - The t2 range is too short with fast resistors and capacitors.
+     - Fixed
+     - t2 spans about 21 to 625 ns at tt, 0.9 V.
+     - Project rows ``t2_span_short`` and ``t2_span_long`` at ss_cold and ff_hot, 0.8 V and
+       1.1 V.
+   * - 5
+     - t2 does not follow 1/VOUT once VCTL is tied to VOUT.
+     - Fixed
+     - The detector threshold is set by device ratios (finding 13).
+     - ``t2`` prints ``track_err_pct`` at every corner; project row ``zcs_track`` at tt.
