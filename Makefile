@@ -53,7 +53,12 @@ test: search cosim unit logic-sim
 	@echo "pending (signoff/pending):"
 	@cat signoff/pending
 
-corners core model logic datasheet:
+# every bench at each corner and the samples, then the block benches at crossed corners,
+# into doc/corners.md
+corners: cosim
+	$(PYTHON) scripts/corners.py
+
+core model logic datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

@@ -430,3 +430,70 @@ pnpMPA the same copy ran to 3 ms without a stop, past the release and the first 
 than at the reset. Note
 that this copy needed a 1 µs print step: with the bench's own 10 µs it stopped at the initial
 timepoint with the new header, where the old header got past it.
+
+## Crossed corners
+
+The locked corners put slow process with the cold end and 0.8 V, and fast process with the hot end
+and 1.1 V, each with its passives on the same side. `make corners` also runs each block's shortest
+bench at six other pairings within the specification's ranges, and `doc/corners.md` holds every
+figure of those runs. The first sweep found the three faults below. t1, pump and cold ran through at
+every crossing and met their rows.
+
+### t2 shortest code at ss, 60 °C, 0.8 V
+
+At ss_hot (ss, 0.8 V, 60 °C, wcs) the t2 bench gives 43.7 ns at code 0, where t2_span_short allows
+40 ns. Every other crossing gives 11.6 to 26.6 ns. The detector threshold rises with temperature as
+designed (97 mV at 60 °C against 84 mV at 0 °C, from the ramp voltage at the trip of code 63 in a
+scratch copy of the bench at ss, 0.8 V, wcs), but that is not what makes code 0 slow. At 0 °C the
+first stage's nmos mirror is still off when the ramp starts, OUT rises before the mirror takes over,
+and code 0 trips with the ramp at only 74 mV. At 60 °C the mirror conducts from the start, so OUT
+waits for the real crossing. The ramp passes 97 mV about 25 ns after GO, node A then discharges
+slowly through the diode-connected mirror device, and OUT crosses 12 ns later with the ramp at
+140 mV.
+
+Doubling the tail current (xrt at half its length) left code 0 at 43.8 ns. A smaller base ramp
+capacitor does help. With xcb at 7.8 µm instead of 8.56 µm, code 0 at ss_hot is 35.3 ns, and both
+span rows still hold at the locked corners (31.9 ns at ss_cold and 0.8 V, 334 ns for code 63 at
+ff_hot and 1.1 V) and at ff_cold (322 ns for code 63 at 1.1 V). The cost is a wider gap between
+codes 7 and 8, which grows from 34.0 and 54.1 ns to 28.0 and 52.2 ns at tt and 0.9 V, and from 59.7
+and 89.9 ns to 52.9 and 86.7 ns at ss_hot. No operating point of the specification needs t2 below
+about 55 ns, so the miss costs no match. The change is not taken yet, because the 7 to 8 gap is
+already an open point of the t2 generator.
+
+### P0 cut-off leakage at ff, 0 °C, and the leak bench's VOUT current
+
+At ff_cold (ff, 1.1 V, 0 °C, bcs) the leak bench gives a ratio of 0.128 against the row's 0.1. The
+row is stated at 60 °C, where ff_hot gives 0.006, so the row as written still holds. We split the
+VOUT current in a scratch copy of the bench, with 0 V sources at P0's source and at the supply
+selector's VOUT side. P0 alone leaks 33 pA with its gate at 1.925 V and 250 pA with its gate at
+VOUT. The floor is gate-induced drain leakage, and it grows with the gate voltage:
+
+| P0 gate | ff, 0 °C, 1.1 V | ff, 60 °C, 1.1 V | ff, 60 °C, 0.9 V |
+|---|---|---|---|
+| at VOUT | 250 pA | 17.3 nA | 16.0 nA |
+| 1.4 V | 1.6 pA | 61 pA | 40 pA |
+| 1.75 VOUT | 33 pA | 210 pA | 60 pA |
+| 2.0 V | 46 pA | 261 pA | |
+| 2.2 V | 97 pA | 452 pA | |
+
+The leak bench holds the gate at 1.75 VOUT on the reasoning that a lower gate leaks more, which is
+true only below about 1.4 V. The doubler settles at 1.74 to 1.95 VOUT (pump bench, every crossing),
+so P0 leaks more in operation than the bench shows wherever VPUMP sits above 1.75 VOUT. At ff,
+60 °C and 0.9 V, the efficiency row's condition, P0 leaks 60 pA at 1.75 VOUT, which is about 3.4% of
+the harvest against the 2% budgeted, and 40 pA would be the least at any gate voltage.
+
+The bench also reads the whole VOUT current, which includes the selector's current from VMAX into
+VOUT (about −100 pA at ff and 60 °C, −1 pA at ff and 0 °C). That halves P0's figure at ff, 60 °C and
+1.1 V (107 pA against 210 pA for P0 alone), and makes the cut-off current negative at ff_hot_0v8
+(−63 pA), ss_cold_1v1 and ss_cold_bcs, where the ratio then meets its maximum only by its sign. The
+bench should read P0's own source and well current, at the VPUMP that the doubler settles to.
+
+### Search bench gives no figure
+
+`benches/search.sp` stops with 'timestep too small' at tt, 503.5 µs, 0.2 µs after SEARCH rises
+(trouble named at clk). With `abstol=1e-13 vntol=1e-6 chgtol=1e-16` it stops at the same point,
+named at len, after 28 minutes instead of 4.5. At the crossings it stops at the same point at
+ff_hot_0v8 and ff_hot_wcs, and at 100 ns at ss_cold_1v1, ss_hot and ff_cold. At ss_cold_bcs it had
+not finished after the bench's 60 minutes. The search logic on transistors therefore has no figure
+at any corner yet, and the stop near SEARCH's edge, where the header switches VDDL on, is the first
+thing to look at.
