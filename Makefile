@@ -68,7 +68,12 @@ core: core-layout
 core-layout:
 	$(LAYOUT_PYTHON) layout/core.py $(CORE_BLOCKS)
 
-corners model logic datasheet:
+# every bench at each corner and the samples, then the block benches at crossed corners,
+# into doc/corners.md
+corners: cosim
+	$(PYTHON) scripts/corners.py
+
+model logic datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
