@@ -194,6 +194,16 @@ tt, where the power-on reset releases and its hysteresis loop regenerates. Tight
 (`abstol=1e-13 vntol=1e-6 chgtol=1e-16`) in that deck, and a 100 fF capacitor on PREL in a scratch
 copy of the header, each ran through. The deck keeps the tolerances and the header is unchanged.
 
+## Leak bench read the selector too
+
+The leak bench read P0's leakage as the whole current from VOUT, which also carries the supply
+selector's, and it held the gate at a fixed 1.75 VDD. The crossed-corner runs showed negative
+ratios from it. With VPUMP equal to VOUT for the reference, VMAX also sat in the selector's dead
+zone, and at ss_cold the operating point gave P0 117 µA. The bench now lets the doubler settle
+for 15 cycles with P0 switching, drives a second highside's VMAX and VPUMP from that settled
+VPUMP, and reads P0's leakage at LX. At 1.1 V and 60 °C the ratios are 0.019 (tt), 0.052
+(ss_cold) and 0.025 (ff_hot), with 196 pA left at ff_hot (leak, scratch runs of this commit).
+
 ## t1 drift at the slow, cold corner
 
 The first t1 generator missed the drift row at ss_cold, 0 °C and 0.8 V (12.9% against the
