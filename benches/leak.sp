@@ -3,8 +3,10 @@ mainboost leak: P0 leakage from VOUT in super cut-off and with its gate at VOUT
 .include cells/mb_lshift.sp
 .include cells/mb_highside.sp
 
-vout VOUT 0 {vdd}
-vctl VCTL 0 {vdd}
+* supplies ramp in 20 us: switched on at time zero with every node at 0 V, the doubler's first
+* time point failed at ff, 0 C, 1.1 V
+vout VOUT 0 pwl(0 0 20u {vdd})
+vctl VCTL 0 pwl(0 0 20u {vdd})
 
 * the doubler settles with P0 switching every cycle, as in the pump bench
 vclk clk0 0 pulse(0 {vdd} 1m 10n 10n {0.5/fpump} {1/fpump})
@@ -22,7 +24,9 @@ xhigh LXS VOUT PH2H VPUMP VMAX P0OFF VCTL 0 mb_highside
 * Its leakage is read at LX, because VOUT also feeds the supply selector.
 vlx LX 0 {vep/2}
 vgate VGATE 0 {vgate}
-xdut LX VOUT 0 VGATE VGATE P0OFFD VCTL 0 mb_highside
+voutd VOUTD 0 {vdd}
+vctld VCTLD 0 {vdd}
+xdut LX VOUTD 0 VGATE VGATE P0OFFD VCTLD 0 mb_highside
 .param vgate={vdd}
 * the clock of the rows that name one
 .param fpump=12.8

@@ -201,8 +201,11 @@ selector's, and it held the gate at a fixed 1.75 VDD. The crossed-corner runs sh
 ratios from it. With VPUMP equal to VOUT for the reference, VMAX also sat in the selector's dead
 zone, and at ss_cold the operating point gave P0 117 µA. The bench now lets the doubler settle
 for 15 cycles with P0 switching, drives a second highside's VMAX and VPUMP from that settled
-VPUMP, and reads P0's leakage at LX. At 1.1 V and 60 °C the ratios are 0.019 (tt), 0.052
-(ss_cold) and 0.025 (ff_hot), with 196 pA left at ff_hot (leak, scratch runs of this commit).
+VPUMP, and reads P0's leakage at LX. At 1.1 V and 60 °C the ratios are 0.019 (tt), 0.055
+(ss_cold) and 0.025 (ff_hot), with 196 pA left at ff_hot (leak, scratch runs of this commit). The supplies of the doubler's half
+ramp in 20 µs, because at ff, 0 °C and 1.1 V its first time point failed when they were switched
+on at once. At that crossing the ratio is 0.87: at 0 °C the subthreshold leakage is small and
+P0's gate-induced drain leakage at a 2.12 V gate is as large (74 pA against 85 pA).
 
 ## t1 drift at the slow, cold corner
 
