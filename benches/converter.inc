@@ -40,6 +40,9 @@ clx LX 0 5p
 * The model's emitter resistance comes to 33 mohm; 1 ohm stands for the drain stripes' contacts.
 * Without it ngspice stopped on a single 600 um2 device in net's seventh cycle at tt.
 xpnp 0 VOUT lx_emitter pnpMPA a=2p p=6u ac=20p pc=18u m=300
+* ngspice puts gmin across every junction, and 300 units at the default 1e-12 S drew 0.8 nA from
+* VOUT at tt, half the harvest. 1e-15 S leaves the models' own leakage.
+.option gmin=1e-15
 rpnp lx_emitter LX 1
 
 * C_DD precharged to vout0, the corner supply unless the bench ramps it
