@@ -37,6 +37,7 @@ def per_cycle(columns, windows, vdd):
         rows.append({
             "start": start, "stop": stop, "pulse": pulse,
             "lx_peak": peak, "diode": excess, "lx_low": wf.lowest(columns, "v(lx)", start, stop),
+            "lx_over": wf.above_vout(columns, start, stop),
             "code": wf.code(columns, stop - 1e-4, vdd) if "v(xdut.c_0)" in columns else None,
         })
     return rows
@@ -119,6 +120,7 @@ def converter_figures(columns, vdd, fclk, held):
         "lx_low_held_v": min(row["lx_low"] for row in rows[-held:]),
         "lx_peak_held_v": max(row["lx_peak"] for row in rows[-held:]),
         "diode_held_ns": 1e9 * max(row["diode"] for row in rows[-held:]),
+        "lx_above_vout_held_v": max(row["lx_over"] for row in rows[-held:]),
         "vout_first_min_v": vout_first,
     }, rows
 

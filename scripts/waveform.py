@@ -135,6 +135,12 @@ def lowest(columns, name, start, stop):
     return float(np.min(columns[name][inside]))
 
 
+def above_vout(columns, start, stop):
+    """Largest LX - VOUT within the window."""
+    inside = window(columns["time"], start, stop)
+    return float(np.max(columns["v(lx)"][inside] - columns["v(vout)"][inside]))
+
+
 def overshoot(columns, start, stop, margin):
     """LX peak and the time that LX spends above VOUT + margin within the window."""
     time = columns["time"]

@@ -43,6 +43,16 @@ def pump_columns(gates, vdd=0.8, period=1e-3):
             "v(xhigh.g)": np.array(gate)}
 
 
+class AboveVoutTest(unittest.TestCase):
+    def test_peak_against_a_moving_vout(self):
+        # LX peaks at 1.3 V while VOUT is 1.0 V; a later 1.25 V against 0.8 V is higher above it
+        time = np.array([0.0, 1.0, 2.0, 3.0])
+        columns = {"time": time, "v(lx)": np.array([0.0, 1.3, 1.25, 0.0]),
+                   "v(vout)": np.array([1.0, 1.0, 0.8, 0.8])}
+        self.assertAlmostEqual(wf.above_vout(columns, 0.0, 3.0), 0.45)
+        self.assertAlmostEqual(wf.above_vout(columns, 0.0, 1.5), 0.3)
+
+
 class PumpGateTest(unittest.TestCase):
     def test_every_cycle_switches(self):
         self.assertEqual(measure.gate_misses(pump_columns([0.0] * 5), 0.8), 0)
