@@ -169,7 +169,10 @@ drew 40 nA from VOUT into the substrate, 25 times the harvested power, and it wa
 ff_hot rows. A DC sweep of the instance alone showed that the model's reverse current grows with
 the square of the emitter area parameter (0.45 pA at 2 µm², 45 pA at 20 µm², 40 nA at 600 µm²),
 which no junction does. The fixture now uses 300 of the kit's 2 µm² devices in parallel, which
-keeps the forward behaviour and leaks 0.13 nA at the same corner. A 1 Ω resistor in series with
+keeps the forward behaviour and leaks 0.13 nA at the same corner. The first main run with the 300
+units fell from 55% to 33% at tt: ngspice puts its gmin of 1e-12 S across every junction, and 600
+junctions at 0.9 V drew 0.8 nA. The whole-converter fixture now sets gmin to 1e-15 S, well below
+the units' own leakage, and main then gave 77.7% at tt (scratch run). A 1 Ω resistor in series with
 the emitter stands for the drain stripes' contacts; without it the single large device stopped
 ngspice in net's seventh cycle at tt.
 
