@@ -21,7 +21,8 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4 itl4=100 klu
+* the tight tolerances carry the power-on reset's regenerative release, at 21 ms at ss_cold
+option method=gear reltol=1e-4 itl4=100 klu abstol=1e-13 vntol=1e-6 chgtol=1e-16
 save @WAVES@
 tran 10u $&tstop 0 1m uic
 shell python3 $ROOT/scripts/cpu_time.py

@@ -196,6 +196,9 @@ The lx0 bench (code 0 at 1.1 V) stopped with 'timestep too small' 31 µs after t
 tt, where the power-on reset releases and its hysteresis loop regenerates. Tighter tolerances
 (`abstol=1e-13 vntol=1e-6 chgtol=1e-16`) in that deck, and a 100 fF capacitor on PREL in a scratch
 copy of the header, each ran through. The deck keeps the tolerances and the header is unchanged.
+The same release stopped main and zcs at ss_cold, 21 ms after the ramp, once the substrate PNP
+became 300 units with a small gmin; the header capacitor did not help there (stop at 24 ms), the
+tolerances did. Every whole-converter deck now runs with them.
 
 ## Leak bench read the selector too
 
