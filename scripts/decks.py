@@ -55,7 +55,7 @@ def simulate(name, text):
     result = subprocess.run(["ngspice", "-b", path], cwd=directory, capture_output=True, text=True)
     with open(os.path.join(directory, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    output = result.stdout.lower()
+    output = (result.stdout + result.stderr).lower()
     if result.returncode != 0 or "fatal" in output or "aborted" in output or "timestep too small" in output:
         raise wf.WaveformError(f"ngspice failed on {name}.sp, see {name}.log")
     return result.stdout

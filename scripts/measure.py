@@ -167,6 +167,84 @@ def track_figures(columns, vdd):
     return figures
 
 
+HOLD_BITS = [f"v(c_{bit})" for bit in range(6)]
+HOLD_WAVES = ["time", "v(clk)", "v(search)", "v(len)", "v(strobe)", "v(ready)"] + HOLD_BITS
+
+
+def held_code(columns, instant, vdd):
+    """The code on the latch outputs of the hold deck at an instant."""
+    return sum(1 << bit for bit, name in enumerate(HOLD_BITS)
+               if wf.at(columns["time"], columns[name], instant) > vdd / 2)
+
+
+def bit_flips(columns, vdd, start, stop):
+    """Crossings of VDD/2, either way, by the latch outputs between two instants."""
+    time = columns["time"]
+    inside = wf.window(time, start, stop)
+    if not np.any(inside):
+        raise wf.WaveformError(f"no time point between {start:.6g} s and {stop:.6g} s")
+    flips = 0
+    for name in HOLD_BITS:
+        high = columns[name][inside] > vdd / 2
+        flips += int(np.count_nonzero(high[1:] != high[:-1]))
+        if high[0] != (wf.at(time, columns[name], start) > vdd / 2):
+            flips += 1
+    return flips
+
+
+def bit_margin(columns, vdd, start, stop):
+    """Closest approach of any latch output to VDD/2 between two instants."""
+    inside = wf.window(columns["time"], start, stop)
+    return min(float(np.min(np.abs(columns[name][inside] - vdd / 2))) for name in HOLD_BITS)
+
+
+def closing_figures(columns, vdd):
+    """Bits that change from the fall of SEARCH to the end of the closing run, where LEN must fall."""
+    time = columns["time"]
+    falls = wf.crossings(time, columns["v(search)"], vdd / 2, rising=False)
+    if len(falls) != 1 or columns["v(search)"][-1] > vdd / 2:
+        raise wf.WaveformError("SEARCH must fall once and stay low")
+    fall, end = float(falls[0]), float(time[-1])
+    closes = wf.crossings(time, columns["v(len)"], vdd / 2, rising=False)
+    closes = closes[closes > fall]
+    if len(closes) == 0 or columns["v(len)"][-1] > vdd / 2:
+        raise wf.WaveformError("LEN does not fall after SEARCH")
+    return {
+        "changes": bit_flips(columns, vdd, fall, end),
+        "code_start": held_code(columns, fall, vdd),
+        "code_end": held_code(columns, end, vdd),
+        "margin_v": bit_margin(columns, vdd, fall, end),
+        "close_ms": 1e3 * (float(closes[0]) - fall),
+    }
+
+
+def held_figures(columns, vdd, held):
+    """Bits that change over a run of held cycles.
+
+    Each cycle must run its sequence, a STROBE and a READY pulse after its rising clock edge,
+    and the run must reach the last of them, so a deck that stops early fails here."""
+    time = columns["time"]
+    if np.any(columns["v(search)"] > vdd / 2) or np.any(columns["v(len)"] > vdd / 2):
+        raise wf.WaveformError("SEARCH or LEN high in a held cycle")
+    edges = list(wf.clock_edges(columns, vdd))
+    if len(edges) < held:
+        raise wf.WaveformError(f"{len(edges)} held clock cycles, fewer than {held}")
+    start, end = float(time[0]), float(time[-1])
+    stops = edges[1:held] + [end]
+    for name in ("v(strobe)", "v(ready)"):
+        pulses = wf.crossings(time, columns[name], vdd / 2)
+        for edge, stop in zip(edges[:held], stops):
+            if not np.any((pulses > edge) & (pulses < stop)):
+                raise wf.WaveformError(f"no {name} pulse in the held cycle at {edge:.4f} s")
+    return {
+        "changes": bit_flips(columns, vdd, start, end),
+        "code_start": held_code(columns, start, vdd),
+        "code_end": held_code(columns, end, vdd),
+        "margin_v": bit_margin(columns, vdd, start, end),
+        "cycles": len(edges),
+    }
+
+
 WAVES = ["time", "v(clk)", "v(lx)", "v(vin)", "v(vout)", "i(lind)", "i(velec)", "i(vcdd)", "v(xdut.xhigh.g)"]
 CODE_WAVES = [f"v(xdut.c_{bit})" for bit in range(6)]
 SEARCH_WAVES = WAVES + ["v(search)", "v(xdut.strobe)"] + CODE_WAVES

@@ -3,11 +3,14 @@
 
 Runs under signoff as a command bench, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
 $SIGNOFF_DIR. The search logic runs as its RTL. Code 63 is loaded by a first SEARCH window in
-which the logic's outputs show 63 (benches/zcs_search_cosim.sv, PRESET)."""
+which the logic's outputs show 63 (benches/zcs_search_cosim.sv, PRESET). The held cycles after
+SEARCH falls run on the hold deck (scripts/hold.py), from the code that each search found.
+ZCS_HOLD_ONLY=N runs the hold deck alone from code N, for development."""
 
 import os
 import sys
 
+import hold
 import measure
 import waveform as wf
 from decks import converter_run, deck, simulate
@@ -45,9 +48,40 @@ def run(start):
     return figures
 
 
+def hold_step(codes):
+    """Figures of the hold deck for each search's code, one run for each distinct code.
+
+    codes maps a suffix for the printed names (the start code of the search) to the code."""
+    results = {code: hold.run(code) for code in sorted(set(codes.values()))}
+    # hold_deck: the held cycles come from the hold deck; hold_start_ic: it starts from an
+    # operating point held at the end of a search (.ic), not from a SEARCH window
+    figures = {"hold_deck": 1, "hold_start_ic": 1}
+    for suffix, code in codes.items():
+        figures[f"hold_code_start{suffix}"] = code
+        if suffix:
+            figures[f"hold_changes{suffix}"] = results[code]["changes"]
+    figures["hold_changes"] = max(result["changes"] for result in results.values())
+    figures["hold_margin_v"] = min(result["margin_v"] for result in results.values())
+    figures["hold_cpu_s_per_cycle"] = max(result["cpu_s_per_cycle"] for result in results.values())
+    return figures
+
+
+def hold_only():
+    text = os.environ.get("ZCS_HOLD_ONLY")
+    if text is None:
+        return None
+    if not text.isdigit() or int(text) > 63:
+        raise wf.WaveformError(f"ZCS_HOLD_ONLY must be a code from 0 to 63, not {text!r}")
+    return int(text)
+
+
 def main():
     merged = {}
     try:
+        only = hold_only()
+        if only is not None:
+            measure.report(hold_step({"": only}))
+            return 0
         for start in (0, 63):
             figures = run(start)
             if figures["code_start"] != start:
@@ -62,6 +96,13 @@ def main():
     for name in ("lx_low_v", "strobe_delay_min_ns"):
         merged[name] = min(merged[f"{name}_0"], merged[f"{name}_63"])
     measure.report(merged)
+
+    # A hold deck that stops fails the bench after the converter's figures.
+    try:
+        measure.report(hold_step({f"_{start}": merged[f"code_found_{start}"] for start in (0, 63)}))
+    except wf.WaveformError as error:
+        print(f"zcs.py: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

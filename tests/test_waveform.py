@@ -1,4 +1,5 @@
 import math
+import re
 import os
 import sys
 import unittest
@@ -188,3 +189,124 @@ class SearchFiguresTest(unittest.TestCase):
     def test_search_never_rising_fails(self):
         with self.assertRaises(wf.WaveformError):
             measure.search_figures(self.columns([0.0] * 12, rise_cycle=20), 0.9)
+
+
+def hold_columns(cycles=50, code=22, vdd=0.9):
+    """Held cycles of the hold deck: a 1 s clock rising at 0.5 s, STROBE and READY 10 ms later."""
+    time = np.linspace(0, cycles, cycles * 1000 + 1)
+    phase = time % 1
+    columns = {"time": time,
+               "v(clk)": np.where(phase >= 0.5, vdd, 0.0),
+               "v(search)": np.zeros_like(time), "v(len)": np.zeros_like(time)}
+    pulse = np.where((phase >= 0.51) & (phase < 0.515), vdd, 0.0)
+    columns["v(strobe)"] = pulse
+    columns["v(ready)"] = pulse.copy()
+    for bit in range(6):
+        columns[f"v(c_{bit})"] = np.full_like(time, vdd if code >> bit & 1 else 0.0)
+    return columns
+
+
+def closing_columns(code=22, vdd=0.9):
+    """SEARCH falls at 0.1 ms and LEN at the falling clock edge at 0.2 ms; the run ends at 0.35 ms."""
+    time = np.linspace(0, 0.35e-3, 351)
+    columns = {"time": time,
+               "v(clk)": np.where(time < 0.2e-3, vdd, 0.0),
+               "v(search)": np.where(time < 0.1e-3, vdd, 0.0),
+               "v(len)": np.where(time < 0.2e-3, vdd, 0.0),
+               "v(strobe)": np.zeros_like(time), "v(ready)": np.zeros_like(time)}
+    for bit in range(6):
+        columns[f"v(c_{bit})"] = np.full_like(time, vdd if code >> bit & 1 else 0.0)
+    return columns
+
+
+class HoldTest(unittest.TestCase):
+    def test_held_code_stays(self):
+        figures = measure.held_figures(hold_columns(), 0.9, 50)
+        self.assertEqual(figures["changes"], 0)
+        self.assertEqual(figures["code_start"], 22)
+        self.assertEqual(figures["code_end"], 22)
+        self.assertEqual(figures["cycles"], 50)
+        self.assertAlmostEqual(figures["margin_v"], 0.45)
+
+    def test_glitch_counts_both_edges(self):
+        # bit 0 rises for 5 ms in cycle 30 and returns
+        columns = hold_columns()
+        columns["v(c_0)"][(columns["time"] > 30.2) & (columns["time"] < 30.205)] = 0.9
+        figures = measure.held_figures(columns, 0.9, 50)
+        self.assertEqual(figures["changes"], 2)
+        self.assertEqual(figures["code_end"], 22)
+
+    def test_flip_right_after_the_start_counts(self):
+        columns = hold_columns()
+        columns["v(c_5)"][1:] = 0.9
+        self.assertEqual(measure.held_figures(columns, 0.9, 50)["changes"], 1)
+
+    def test_stopped_run_fails(self):
+        columns = {name: value[:40000] for name, value in hold_columns().items()}
+        with self.assertRaises(wf.WaveformError):
+            measure.held_figures(columns, 0.9, 50)
+
+    def test_missing_sequence_fails(self):
+        columns = hold_columns()
+        columns["v(strobe)"][(columns["time"] > 12) & (columns["time"] < 13)] = 0.0
+        with self.assertRaises(wf.WaveformError):
+            measure.held_figures(columns, 0.9, 50)
+
+    def test_search_high_fails(self):
+        columns = hold_columns()
+        columns["v(search)"][-10:] = 0.9
+        with self.assertRaises(wf.WaveformError):
+            measure.held_figures(columns, 0.9, 50)
+
+    def test_closing(self):
+        figures = measure.closing_figures(closing_columns(), 0.9)
+        self.assertEqual(figures["changes"], 0)
+        self.assertEqual((figures["code_start"], figures["code_end"]), (22, 22))
+        self.assertAlmostEqual(figures["close_ms"], 0.1, delta=2e-3)
+
+    def test_closing_flip_counts(self):
+        columns = closing_columns()
+        columns["v(c_1)"][columns["time"] > 0.25e-3] = 0.0
+        figures = measure.closing_figures(columns, 0.9)
+        self.assertEqual(figures["changes"], 1)
+        self.assertEqual(figures["code_end"], 20)
+
+    def test_latches_left_open_fail(self):
+        columns = closing_columns()
+        columns["v(len)"][:] = 0.9
+        with self.assertRaises(wf.WaveformError):
+            measure.closing_figures(columns, 0.9)
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(wf.WaveformError):
+            wf.read_wrdata(case("garbled.dat"), measure.HOLD_WAVES)
+
+
+class HoldDeckTest(unittest.TestCase):
+    def setUp(self):
+        import hold
+        self.hold = hold
+        with open(os.path.join(HERE, "..", "cells", "mb_search.sp")) as handle:
+            self.netlist = handle.read()
+
+    def test_logic_state_holds_the_code(self):
+        for code in (0, 22, 63):
+            with self.subTest(code=code):
+                levels = self.hold.logic_state(code, self.netlist)
+                flops, inverted = self.hold.flop_outputs(self.netlist)
+                self.assertEqual(len(levels), 12)
+                for bit in range(6):
+                    net = f"D_{bit}"
+                    name = next(k for k, q in flops.items() if net in (q, inverted.get(q)))
+                    stored = code >> bit & 1
+                    self.assertEqual(levels[name], stored if flops[name] == net else 1 - stored)
+
+    def test_other_netlist_fails(self):
+        netlist = "\n".join(line for line in self.netlist.splitlines() if not line.startswith("x82 "))
+        with self.assertRaises(wf.WaveformError):
+            self.hold.logic_state(22, netlist)
+
+    def test_up_alternates(self):
+        levels = [int(level[1]) for level in re.findall(r"\{(\d)\*vdd\} \{[^}]*\} \{(\d)\*vdd\}", self.hold.up_pwl())]
+        self.assertEqual(len(levels), self.hold.HELD_CYCLES)
+        self.assertEqual(levels[:4], [0, 1, 0, 1])
