@@ -26,21 +26,25 @@ current.
 
 | row | limit | result | status |
 |---|---|---|---|
-| main function at typical (main_typ): efficiency over the last 5 of 20 cycles from cold, search acting | at least 40% | 53.2% at tt (`main`) | met, schematic |
-| efficiency at the main point, t1 trimmed (eff bench) | at least 40% | 48.7% at tt (`eff`); other corners and samples in `signoff/pending` | met at tt, schematic |
-| control power, SEARCH low, 0.9 V, 27 °C, standard-cell search logic on transistors | at most 1.5 nW | 0.64 nW at tt (`ctrl`) | met, schematic |
-| P0 leakage ratio, super cut-off over gate at VDD, 1.1 V, 60 °C | at most 0.1 | 0.026 worst, at ss_cold (0.0023 at tt, `leak`) | met, schematic |
-| VPUMP start-up to 1.6 VDD at 0.8 V | at most 60 cycles | 8 cycles worst, at ss_cold (7 at tt, `pump`) | met, schematic |
+| main function at typical (main_typ): efficiency over the last 5 of 20 cycles from cold, search acting | at least 40% | 77.7% at tt (`main`) | met, schematic |
+| efficiency at the main point, t1 trimmed (eff bench) | at least 40% | 75.4% at tt, 51.5% at ff_hot (`eff`) | met at tt and ff_hot, schematic |
+| current at P0 turn-off from the ninth cycle after SEARCH rises (zcs_current) | at most 15% of the peak | 10.1% from code 0, 11.0% from code 63 at tt (`zcs`) | met at tt, schematic |
+| latched code bits that change in the 50 cycles after SEARCH falls (zcs_hold) | 0 | 0 at tt and ss_cold (hold deck of `zcs`) | met where run, schematic |
+| control power, SEARCH low, 0.9 V, 27 °C, standard-cell search logic on transistors | at most 1.5 nW | 0.46 nW at tt (`ctrl`) | met, schematic |
+| P0 leakage ratio, super cut-off over gate at VDD, 1.1 V, 60 °C, VPUMP from the doubler | at most 0.1 | 0.055 worst, at ss_cold (0.019 at tt, `leak`) | met, schematic |
+| VPUMP start-up to 1.6 VDD at 0.8 V | at most 60 cycles | 3 cycles at every corner (`pump`) | met, schematic |
 | t1 drift over supply and temperature | at most 10% | 2.5% worst, at ss_cold, 0 °C, 0.8 V (`t1`) | met, schematic |
 | t2 span at ss_cold and ff_hot, 0.8 and 1.1 V (project rows) | code 0 at most 40 ns, code 63 at least 300 ns | 32.8 ns and 336 ns worst (`t2`) | met, schematic |
 | code after VCTL ramps and a brown-out (project row cold_code) | code 0 | 0 at every corner (`cold`) | met, schematic |
-| ZCS, tracking, corners, mismatch, model, logic and flow rows | see `signoff/pending` | | open |
+| P0's gate in every start-up cycle (project row pump_gate) | no missed cycle | none at any corner (`pump`) | met, schematic |
+| drawn core: mb_lshift, mb_doubler, mb_highside | DRC clean, LVS match | clean and matched (`make core`) | met, drawn |
+| corners, mismatch, tracking, model, logic and flow rows | see `signoff/pending` | | open |
 
 Each figure is from `signoff sim signoff/mainboost.toml BENCH` on the schematic netlists, which
-include junction areas and estimated wire loads; the CI run of `signoff run` (67 minutes on this
-machine) repeats them. The
-whole-converter benches run the search logic as its RTL through d_cosim, and every other block on
-transistors.
+include junction areas and estimated wire loads, in scratch runs of the commit that the figure
+first appeared in; the CI run of `signoff run` repeats them. The whole-converter benches run the
+search logic as its RTL through d_cosim, and every other block on transistors. The drawn blocks'
+own rows run on their extracted netlists (`signoff/mb_*.toml`).
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -52,8 +56,10 @@ make test                                  # what CI runs
 ```
 
 `make typ` prints P_in, P_out, efficiency and Z_IN; it takes about half an hour on one core. `make test` regenerates the search logic's
-netlist from its RTL, runs the measurement tests and the logic testbench, then runs
-`signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+netlist from its RTL, runs the measurement tests and the logic testbench, draws the core and signs
+off each drawn block (`make core`), then runs `signoff run` on `signoff/mainboost.toml` and prints
+`signoff/pending`. `make corners` runs every bench at each corner and the mismatch samples, then
+each block's bench at crossed corners, into `doc/corners.md`.
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides
 ngspice, Yosys and Icarus Verilog. Only a run whose last line is `SIGNOFF PASS` is signed off;
@@ -66,6 +72,7 @@ ngspice, Yosys and Icarus Verilog. Only a run whose last line is `SIGNOFF PASS` 
 | cells/ | one block a file, the top cell `mainboost` and the generated search logic |
 | benches/ | ngspice testbenches; `converter.inc` is the shared whole-converter fixture |
 | rtl/ | the search logic in SystemVerilog, its testbench and synthesis script |
+| layout/ | the gdstk script that draws the core |
 | scripts/ | device tables, the search netlist generator, measurement code, `make typ` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, with their inputs in `tests/cases/` |
