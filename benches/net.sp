@@ -17,8 +17,7 @@ set xtrtol=7
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-* the tight tolerances carry the power-on reset's regenerative release, at 21 ms at ss_cold
-option method=gear reltol=1e-4 itl4=100 klu abstol=1e-13 vntol=1e-6 chgtol=1e-16
+option method=gear reltol=1e-4 itl4=100 klu
 save v(CLK) v(LX) v(VIN) v(VOUT) v(VPUMP) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g)
 + v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
 tran 10u $&tstop 0 1m uic

@@ -21,8 +21,7 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-* the tight tolerances carry the power-on reset's regenerative release, at 21 ms at ss_cold
-option method=gear reltol=1e-4 itl4=100 klu abstol=1e-13 vntol=1e-6 chgtol=1e-16
+option @OPTIONS@
 save @WAVES@
 tran 10u $&tstop 0 1m uic
 shell python3 $ROOT/scripts/cpu_time.py
@@ -31,9 +30,16 @@ wrdata @NAME@.dat @WAVES@
 """
 
 
+OPTIONS = "method=gear reltol=1e-4 itl4=100 klu"
+# The power-on reset's regenerative release (21 ms after the ramp at ss_cold) and some P0
+# turn-offs stop the solver at the default tolerances; these carry them, at about 1.7 times
+# the CPU time, so a run takes them only after a stop.
+TIGHT = OPTIONS + " abstol=1e-13 vntol=1e-6 chgtol=1e-16"
+
+
 def converter_run(name, search, tstop, waves):
     """A whole-converter run from cold: SEARCH as a PWL, the end time, and the waves it writes."""
-    return (RUN.replace("@SEARCH@", search).replace("@TSTOP@", tstop)
+    return (RUN.replace("@OPTIONS@", OPTIONS).replace("@SEARCH@", search).replace("@TSTOP@", tstop)
             .replace("@WAVES@", " ".join(waves)).replace("@NAME@", name))
 
 
@@ -48,7 +54,7 @@ def deck(title, conditions, body, fixture=True):
     return "\n".join(lines).replace("$ROOT", ROOT)
 
 
-def simulate(name, text):
+def run_ngspice(name, text):
     directory = os.environ["SIGNOFF_DIR"]
     path = os.path.join(directory, name + ".sp")
     with open(path, "w") as handle:
@@ -57,6 +63,19 @@ def simulate(name, text):
     with open(os.path.join(directory, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     output = (result.stdout + result.stderr).lower()
-    if result.returncode != 0 or "fatal" in output or "aborted" in output or "timestep too small" in output:
+    failed = result.returncode != 0 or "fatal" in output or "aborted" in output or "timestep too small" in output
+    return result, failed
+
+
+def simulate(name, text):
+    """Runs a deck; a converter run that stops is run once more with the tight tolerances, and
+    the first log is kept as NAME_default.log."""
+    result, failed = run_ngspice(name, text)
+    default = "option " + OPTIONS + "\n"
+    if failed and default in text:
+        directory = os.environ["SIGNOFF_DIR"]
+        os.replace(os.path.join(directory, name + ".log"), os.path.join(directory, name + "_default.log"))
+        result, failed = run_ngspice(name, text.replace(default, "option " + TIGHT + "\n"))
+    if failed:
         raise wf.WaveformError(f"ngspice failed on {name}.sp, see {name}.log")
     return result.stdout

@@ -4,7 +4,8 @@
 Runs under signoff as a command bench, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
 $SIGNOFF_DIR. The search logic runs as its RTL. Code 63 is loaded by a first SEARCH window in
 which the logic's outputs show 63 (benches/zcs_search_cosim.sv, PRESET). The held cycles after
-SEARCH falls run on the hold deck (scripts/hold.py), from the code that each search found.
+SEARCH falls run on the hold deck (scripts/hold.py), from the code that the search from code 0
+found, as after power-up.
 ZCS_HOLD_ONLY=N runs the hold deck alone from code N, for development."""
 
 import os
@@ -99,7 +100,7 @@ def main():
 
     # A hold deck that stops fails the bench after the converter's figures.
     try:
-        measure.report(hold_step({f"_{start}": merged[f"code_found_{start}"] for start in (0, 63)}))
+        measure.report(hold_step({"_0": merged["code_found_0"]}))
     except wf.WaveformError as error:
         print(f"zcs.py: {error}", file=sys.stderr)
         return 1
