@@ -54,6 +54,10 @@ def deck(title, conditions, body, fixture=True):
     return "\n".join(lines).replace("$ROOT", ROOT)
 
 
+# what ngspice prints when a run ends early; d_cosim stops the run on a time reversal in Icarus
+STOPS = ("fatal", "aborted", "timestep too small", "time reversal")
+
+
 def run_ngspice(name, text):
     directory = os.environ["SIGNOFF_DIR"]
     path = os.path.join(directory, name + ".sp")
@@ -63,7 +67,7 @@ def run_ngspice(name, text):
     with open(os.path.join(directory, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     output = (result.stdout + result.stderr).lower()
-    failed = result.returncode != 0 or "fatal" in output or "aborted" in output or "timestep too small" in output
+    failed = result.returncode != 0 or any(word in output for word in STOPS)
     return result, failed
 
 
