@@ -11,7 +11,6 @@ xlogic READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL 0 search_rtl
 * SEARCH high from 0.5 ms to the middle of cycle 10
 vsearch search0 0 pwl(0 0 {tsearch} 0 {tsearch+10n} {vdd} {tfirst+9.5/fclk} {vdd} {tfirst+9.5/fclk+10n} 0)
 .csparam tstop={tfirst+20/fclk-0.2m}
-.csparam supply={vdd}
 
 .control
 set num_threads=1
@@ -21,11 +20,6 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4 itl4=100 klu
-* Away from 0.9 V the tight tolerances carry the power-on reset's regenerative release (21 ms
-* after the ramp at ss_cold); they cost about 1.7 times the CPU time.
-if supply < 0.85 or supply > 0.95
-  option abstol=1e-13 vntol=1e-6 chgtol=1e-16
-end
 save v(CLK) v(LX) v(VIN) v(VOUT) v(VPUMP) i(lind) i(vctl) i(velec) i(vcdd) v(xdut.xhigh.g)
 + v(SEARCH) v(xdut.STROBE) v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
 tran 10u $&tstop 0 1m uic

@@ -31,9 +31,8 @@ wrdata @NAME@.dat @WAVES@
 
 
 OPTIONS = "method=gear reltol=1e-4 itl4=100 klu"
-# The power-on reset's regenerative release (21 ms after the ramp at ss_cold) and some P0
-# turn-offs stop the solver at the default tolerances; these carry them, at about 1.7 times
-# the CPU time, so a run takes them only after a stop.
+# Some P0 turn-offs stop the solver at the default tolerances; these carry them, at about 1.7
+# times the CPU time, so the eff bench takes them only after a stop.
 TIGHT = OPTIONS + " abstol=1e-13 vntol=1e-6 chgtol=1e-16"
 
 
@@ -71,12 +70,12 @@ def run_ngspice(name, text):
     return result, failed
 
 
-def simulate(name, text):
-    """Runs a deck; a converter run that stops is run once more with the tight tolerances, and
-    the first log is kept as NAME_default.log."""
+def simulate(name, text, retry=False):
+    """Runs a deck. With retry, a converter run that stops is run once more with the tight
+    tolerances, and the first log is kept as NAME_default.log."""
     result, failed = run_ngspice(name, text)
     default = "option " + OPTIONS + "\n"
-    if failed and default in text:
+    if failed and retry and default in text:
         directory = os.environ["SIGNOFF_DIR"]
         os.replace(os.path.join(directory, name + ".log"), os.path.join(directory, name + "_default.log"))
         result, failed = run_ngspice(name, text.replace(default, "option " + TIGHT + "\n"))

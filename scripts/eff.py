@@ -108,7 +108,7 @@ def main():
         conditions.update(tfirst=1e-3, tsearch=0.5e-3, tcode=code, vout0=conditions["vdd"],
                           searching=SEARCH_CYCLES, held=HELD_CYCLES)
         run = converter_run("eff", SEARCH, "{tfirst+(searching+held)/fclk-0.2m}", WAVES)
-        simulate("eff", deck("mainboost eff: search, hold and efficiency", conditions, run))
+        simulate("eff", deck("mainboost eff: search, hold and efficiency", conditions, run), retry=True)
         directory = os.environ["SIGNOFF_DIR"]
         columns = wf.read_wrdata(os.path.join(directory, "eff.dat"), measure.WAVES + measure.CODE_WAVES + ["v(xdut.ph1)"])
         figures, rows = measure.converter_figures(columns, conditions["vdd"], conditions["fclk"], held=HELD_CYCLES)

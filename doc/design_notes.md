@@ -198,11 +198,12 @@ tt, where the power-on reset releases and its hysteresis loop regenerates. Tight
 copy of the header, each ran through. The deck keeps the tolerances and the header is unchanged.
 The same release stopped main and zcs at ss_cold, 21 ms after the ramp, once the substrate PNP
 became 300 units with a small gmin; the header capacitor did not help there (stop at 24 ms), the
-tolerances did. They cost about 1.7 times the CPU time (eff at tt went from 66 to 111 s a cycle
-in a CI run of this round), which took the whole CI run past its two hours. The command benches
-(zcs, eff) therefore run at the default tolerances and repeat a run that stops with the tight ones,
-keeping the first log; main takes them away from 0.9 V, and lx0 always. The zcs bench holds the
-latches only after the search from code 0, as after power-up.
+tolerances did, but they cost about 1.7 times the CPU time (eff at tt went from 66 to 111 s a
+cycle in a CI run of this round), which took the whole CI run past its two hours, and main at
+ss_cold and ff_hot past its bench time-out. Only the eff bench keeps them, for a run that stops at
+the default tolerances (its ff_hot run stops in the third cycle and then gives 51.5%); lx0 keeps
+them always. main and zcs at ss_cold still stop at the release, and stay listed. The zcs bench
+holds the latches only after the search from code 0, as after power-up.
 
 ## Leak bench read the selector too
 
