@@ -27,9 +27,9 @@ current.
 | row | limit | result | status |
 |---|---|---|---|
 | main function at typical (main_typ): efficiency over the last 5 of 20 cycles from cold, search acting | at least 40% | 77.7% at tt (`main`) | met, schematic |
-| efficiency at the main point, t1 trimmed (eff bench) | at least 40% | 75.4% at tt, 51.5% at ff_hot (`eff`) | met at tt and ff_hot, schematic |
-| current at P0 turn-off from the ninth cycle after SEARCH rises (zcs_current) | at most 15% of the peak | 10.1% from code 0, 11.0% from code 63 at tt (`zcs`) | met at tt, schematic |
-| latched code bits that change in the 50 cycles after SEARCH falls (zcs_hold) | 0 | 0 at tt and ss_cold (hold deck of `zcs`) | met where run, schematic |
+| efficiency at the main point, t1 trimmed (eff bench) | at least 40% | 75.4% at tt, 51.5% at ff_hot, 74.2 to 76.5% over the five mismatch samples (`eff`); ss_cold stops | met at tt and ff_hot, schematic |
+| current at P0 turn-off from the ninth cycle after SEARCH rises (zcs_current) | at most 15% of the peak | 10.1% from code 0, 11.0% from code 63 at tt; 9.4 to 11.3% from code 0 in three samples (`zcs`) | met at tt, schematic |
+| latched code bits that change in the 50 cycles after SEARCH falls (zcs_hold) | 0 | 0 at tt and ss_cold from code 21 (hold deck of `zcs` alone) | open: the search stops at ss_cold |
 | control power, SEARCH low, 0.9 V, 27 °C, standard-cell search logic on transistors | at most 1.5 nW | 0.46 nW at tt (`ctrl`) | met, schematic |
 | P0 leakage ratio, super cut-off over gate at VDD, 1.1 V, 60 °C, VPUMP from the doubler | at most 0.1 | 0.055 worst, at ss_cold (0.019 at tt, `leak`) | met, schematic |
 | VPUMP start-up to 1.6 VDD at 0.8 V | at most 60 cycles | 3 cycles at every corner (`pump`) | met, schematic |
