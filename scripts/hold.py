@@ -19,7 +19,6 @@ WAVES = ["v(CLK)", "v(SEARCH)", "v(LEN)", "v(VDDL)", "v(STROBE)", "v(READY)", "v
 
 BODY = """
 .include $ROOT/cells/mb_search.sp
-.func high(x) {0.5*(1 + tanh((x - vdd/2)/0.01))}
 
 * supply, clock and SEARCH
 vctl VCTL 0 {vdd}
@@ -66,14 +65,12 @@ vp0off p0off0 0 pulse({vdd} 0 {tfirst+t1end+5n} 2n 2n {t2-7n} {1/fclk})
 rp0off p0off0 P0OFF 1k
 
 * comparator
-* READY is the decision a few ns after STROBE while LEN is high and STROBE itself otherwise,
-* as in mb_zcscmp. UP alternates from cycle to cycle, so a decision that leaks through the
-* held latches shows as a changed bit.
-bstrobe strobe0 0 v = v(STROBE)
-rstrobe strobe0 decided 1k
-cdecide decided 0 3p
-bready ready0 0 v = {vdd}*(high(v(LEN))*high(v(decided)) + (1 - high(v(LEN)))*high(v(STROBE)))
-rready ready0 READY 10k
+* The comparator is not clocked while LEN is low, and READY is then STROBE itself (mb_zcscmp).
+* READY comes from a pulse source a few ns after STROBE, so that its edges are breakpoints: a
+* READY edge without one into the unpowered search logic stopped the solver. UP alternates from
+* cycle to cycle, so a decision that leaked through the held latches would show as a changed bit.
+vready ready0 0 pulse(0 {vdd} {tfirst+t1end+t2+20n} 2n 2n {tdone-t2-20n} {1/fclk})
+rready ready0 READY 1k
 vup up0 0 pwl(@UP@)
 rup up0 UP 1k
 @AID@

@@ -430,3 +430,65 @@ pnpMPA the same copy ran to 3 ms without a stop, past the release and the first 
 than at the reset. Note
 that this copy needed a 1 µs print step: with the bench's own 10 µs it stopped at the initial
 timepoint with the new header, where the old header got past it.
+
+## Held code: the hold deck
+
+The zcs_hold row counts the latch output bits that change in the 50 cycles after SEARCH falls.
+With the search logic on transistors the whole converter costs minutes a cycle, so the zcs bench
+runs those cycles on a deck of its own (`scripts/hold.py`), from the code that each whole-converter
+search found. The deck holds mb_header, mb_latch6, mb_search (the standard cells) and mb_seq on
+transistors, with VCTL at the corner's vdd and the 12.8 Hz clock through 1 kΩ. Pulse sources give
+T1DONE, LXHI, P0OFF and T2DONE at fixed times after each rising clock edge. READY follows STROBE
+as it does in mb_zcscmp, a few ns later while LEN is high and STROBE itself while LEN is low. UP
+alternates every cycle, so a decision that leaked through the closed latches would move the code.
+
+The deck runs in two parts. The closing run starts from an operating point whose nodes are held
+(`.ic`) at the end of a search: SEARCH and CLK high, header on, latches open, and the logic's
+flip-flops tracking at the code. SEARCH falls at 0.1 ms and the clock at 0.2 ms, LEN follows, the
+header turns off and VDDL decays, and the run ends at 0.35 ms. The held run starts from the node
+levels that the closing run ended in and runs the 50 cycles. The bench prints the crossings of
+VDD/2 by C_0..C_5 in both runs as hold_changes, and fails when a run stops, when a held cycle has
+no STROBE or READY pulse, or when the held run does not start at the code that closed.
+
+## Hold deck: the solver stops where the search logic powers up or down
+
+A first hold deck ramped VCTL from 0 V and let the logic search its way to the code against a
+comparator stand-in. It stopped with 'timestep too small' at each place where the twelve
+flip-flops change together: about 90 ns after SEARCH rose (VDDL at 0.87 V, RSTN rising), at READY
+edges while the logic was powered, and about 5 µs after the latches closed, with VDDL near 0.45 V
+at tt and 0.62 V at ff_hot (scratch runs of the deck). Breakpoints alone did not help. The cost was
+as bad: about 1000 time points a search cycle, some 40 ms each.
+
+The deck now starts at the end of the search, so the logic never powers up and READY never clocks
+it while powered, and the power-on reset is released from the start. The power-down in the
+closing run needs `abstol=1e-14 vntol=1e-7 chgtol=1e-17` together with breakpoints every 2 ns for
+200 ns after the clock falls, every 50 ns to 10 µs and every 250 ns to 40 µs. With chgtol=1e-16
+the closing run still stopped at ff_hot, and with breakpoints every 1 µs it stopped there too.
+
+## Hold deck: a sequence lost in one long step
+
+With T1DONE and T2DONE made by B-sources from RC ramps on T1GO and T2GO, the cycle latch in
+mb_seq was cleared in a single 345 ns step, before T1DONE had risen, and the sequence never
+reached STROBE (scratch run without breakpoints, tt, reltol=1e-3). The events now come from pulse
+sources, whose edges are breakpoints, and edges that fall on the same instant share them. The
+measurement checks a STROBE and a READY pulse in every held cycle.
+
+## Hold deck: a paused run does not resume
+
+We tried to close the latches with the tight tolerances and then loosen them for the held cycles
+within one run (`stop when time > ...`, `option ...`, `resume`, with the deck's own `.tran` and
+`run`, since ngspice applies an option given during a pause only to such a run). Every resume
+ended in 'Too many iterations without convergence' within 5 µs, even with the options unchanged,
+with KLU and with Sparse. The closing run and the held run are therefore two runs, and the held
+run starts from an operating point held at the levels the closing run ended in.
+
+## Hold deck: cost
+
+Nearly all of the cost is the search logic's devices, which ngspice evaluates at every Newton
+iteration although they sit unpowered through the held cycles: with the logic the deck has 4,466
+unknowns and takes about 12.6 ms an iteration at tt, without it 1,642 and 2.6 ms (scratch runs of
+6 held cycles). A held cycle takes about 185 time points at close to 5 iterations each. The
+events around the two clock edges take about 60 of them, the end of the sequence about 90 and the
+growth of the step after each event most of the rest. The held run keeps the closing run's
+Newton tolerances but the default chgtol and trtol=30, which halves the time points. With the
+default abstol and vntol it stopped at a rising clock edge in the 38th cycle at ff_hot.
