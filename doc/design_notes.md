@@ -438,9 +438,9 @@ With the search logic on transistors the whole converter costs minutes a cycle, 
 runs those cycles on a deck of its own (`scripts/hold.py`), from the code that each whole-converter
 search found. The deck holds mb_header, mb_latch6, mb_search (the standard cells) and mb_seq on
 transistors, with VCTL at the corner's vdd and the 12.8 Hz clock through 1 kΩ. Pulse sources give
-T1DONE, LXHI, P0OFF and T2DONE at fixed times after each rising clock edge. READY follows STROBE
-as it does in mb_zcscmp, a few ns later while LEN is high and STROBE itself while LEN is low. UP
-alternates every cycle, so a decision that leaked through the closed latches would move the code.
+T1DONE, LXHI, P0OFF and T2DONE at fixed times after each rising clock edge, and READY 20 ns after
+T2DONE, where mb_zcscmp passes STROBE on as READY while LEN is low. UP alternates every cycle, so
+a decision that leaked through the closed latches would move the code.
 
 The deck runs in two parts. The closing run starts from an operating point whose nodes are held
 (`.ic`) at the end of a search: SEARCH and CLK high, header on, latches open, and the logic's
@@ -473,6 +473,11 @@ reached STROBE (scratch run without breakpoints, tt, reltol=1e-3). The events no
 sources, whose edges are breakpoints, and edges that fall on the same instant share them. The
 measurement checks a STROBE and a READY pulse in every held cycle.
 
+READY first came from a B-source that copied STROBE. Its edge has no breakpoint, and in the
+first mismatch sample at tt the held run stopped at a READY edge in the eighth held cycle, where
+READY clocks the unpowered search logic. With READY from a pulse source the same held run went
+through its 50 cycles.
+
 ## Hold deck: a paused run does not resume
 
 We tried to close the latches with the tight tolerances and then loosen them for the held cycles
@@ -492,3 +497,27 @@ events around the two clock edges take about 60 of them, the end of the sequence
 growth of the step after each event most of the rest. The held run keeps the closing run's
 Newton tolerances but the default chgtol and trtol=30, which halves the time points. With the
 default abstol and vntol it stopped at a rising clock edge in the 38th cycle at ff_hot.
+
+## Hold deck: results
+
+`ZCS_HOLD_ONLY=21 signoff sim signoff/mainboost.toml zcs --corner CORNER --samples 0` runs the
+hold deck alone from code 21 (010101), and code 42 (101010) puts every bit in its other state.
+
+| corner | code | hold_changes | hold_margin_v | closing run | held run | hold_cpu_s_per_cycle |
+|---|---|---|---|---|---|---|
+| tt | 21 | 0 | 0.450 | 71 s | 449 s | 10.4 |
+| ss_cold | 21 | 0 | 0.400 | 64 s | 533 s | 11.9 |
+| ff_hot | 21 | 0 | 0.550 | 68 s | 732 s | 16.0 |
+
+hold_margin_v is the closest that any latch output came to VDD/2. An earlier version of the deck,
+whose READY came from a B-source, gave 0 bits from codes 21 and 42 at all three corners. After
+the header turns off, VDDL falls below a tenth of VCTL 8.7 µs after the clock edge at tt, 31 µs at
+ss_cold and 3.1 µs at ff_hot, and through the held cycles it stays below 1.9, 1.4 and 3.1 mV while
+READY clocks the unpowered logic in every cycle. The first two mismatch samples at tt, from code
+15, held with 0 bits changed (scratch runs with the samples' models, about 11 s a held cycle).
+The closing and held runs of a sample draw the same mismatch, because their devices appear in
+the same order under the same seed (checked on the expanded netlists).
+
+Note that the hold deck does not show the open item on READY while SEARCH is high and LEN is
+low: that happens at a late power-on release, and the deck starts after it. In hold the logic
+sits unpowered, and the READY pulses it receives move no bit.
