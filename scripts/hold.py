@@ -100,9 +100,10 @@ vaid aid 0 pwl(@POINTS@)
 raid aid 0 1meg
 """
 
-# The logic powers down only with chgtol=1e-17 (1e-16 still stops at ff_hot), which doubles the
-# time points of a held cycle. The held run therefore keeps the default chgtol, and trtol=30
-# roughly halves its points. The held run stopped at ff_hot with the default abstol and vntol.
+# The logic powers down only with the tight set below (abstol=1e-13 vntol=1e-6 chgtol=1e-16 still
+# stopped at ff_hot), whose chgtol doubles the time points of a held cycle. The held run keeps
+# the default chgtol, and trtol=30 roughly halves its points. With the default abstol and vntol
+# it stopped at ff_hot.
 CLOSING = "method=gear reltol=1e-3 abstol=1e-14 vntol=1e-7 chgtol=1e-17 itl4=100 klu"
 HOLDING = "method=gear reltol=1e-3 abstol=1e-14 vntol=1e-7 trtol=30 itl4=100 klu"
 
