@@ -142,9 +142,6 @@ class CodeTest(unittest.TestCase):
         self.assertEqual(wf.code(columns, 0.5, 0.9), 9)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class SearchFiguresTest(unittest.TestCase):
     """Twelve synthetic cycles, SEARCH rising in the second: the worst turn-off counts from the ninth after."""
@@ -310,3 +307,7 @@ class HoldDeckTest(unittest.TestCase):
         levels = [int(level[1]) for level in re.findall(r"\{(\d)\*vdd\} \{[^}]*\} \{(\d)\*vdd\}", self.hold.up_pwl())]
         self.assertEqual(len(levels), self.hold.HELD_CYCLES)
         self.assertEqual(levels[:4], [0, 1, 0, 1])
+
+
+if __name__ == "__main__":
+    unittest.main()
