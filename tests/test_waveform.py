@@ -142,7 +142,6 @@ class CodeTest(unittest.TestCase):
         self.assertEqual(wf.code(columns, 0.5, 0.9), 9)
 
 
-
 class SearchFiguresTest(unittest.TestCase):
     """Twelve synthetic cycles, SEARCH rising in the second: the worst turn-off counts from the ninth after."""
 
