@@ -518,6 +518,11 @@ READY clocks the unpowered logic in every cycle. The first two mismatch samples 
 The closing and held runs of a sample draw the same mismatch, because their devices appear in
 the same order under the same seed (checked on the expanded netlists).
 
+The whole zcs bench at tt (`signoff sim`, with a CI run sharing the machine) searched from code 0
+to 15 and from code 63 to 22 in 848 and 830 CPU seconds, held code 15 with 0 bits changed in
+627 s (84 s closing, 543 s held), and then reached the bench's 50-minute limit in the hold deck
+from code 22. Two hold runs of about 10 minutes each do not fit beside the two converter runs.
+
 Note that the hold deck does not show the open item on READY while SEARCH is high and LEN is
 low: that happens at a late power-on release, and the deck starts after it. In hold the logic
 sits unpowered, and the READY pulses it receives move no bit.
