@@ -38,7 +38,7 @@ clx LX 0 5p
 * substrate under P0's n-well. The model's reverse leakage grows with the square of a, so one
 * 600 um2 device leaked 40 nA at ff, bcs, 60 C where 300 units leak 0.13 nA.
 * The model's emitter resistance comes to 33 mohm; 1 ohm stands for the drain stripes' contacts.
-* Without it ngspice stopped on a single 600 um2 device in net's seventh cycle at tt.
+* It let net run through at tt with one 600 um2 device; with the 300 units net stops again there.
 xpnp 0 VOUT lx_emitter pnpMPA a=2p p=6u ac=20p pc=18u m=300
 * ngspice puts gmin across every junction, and 300 units at the default 1e-12 S drew 0.8 nA from
 * VOUT at tt, half the harvest. 1e-15 S leaves the models' own leakage.

@@ -289,7 +289,7 @@ def gate_misses(columns, vdd):
     """Clock cycles in which P0's gate does not fall below VOUT - 0.5 V, or is not back within 5%
     of VMAX by the next rising edge. VOUT is the bench's supply."""
     time = columns["time"]
-    rises = wf.crossings(time, columns["v(clk)"], vdd / 2)
+    rises = wf.clock_edges(columns, vdd)
     if len(rises) < 2:
         raise wf.WaveformError("fewer than two clock edges")
     misses = 0
