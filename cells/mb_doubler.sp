@@ -34,7 +34,7 @@ xpa top_a top_b VPUMP VPUMP sg13_hv_pmos w=2u l=0.4u ng=1
 xpb top_b top_a VPUMP VPUMP sg13_hv_pmos w=2u l=0.4u ng=1
 
 * decoupling
-* 64 pF with VMAX's own 32 pF holds the step at P0's turn-off near 4% of 1.75 V. A larger
+* 64 pF with VMAX's own 32 pF holds the step at P0's turn-off to 2.6 to 3.0% (pump bench). A larger
 * store slowed the start-up: with 255 pF VMAX stayed below VOUT for four cycles from cold.
 xcd VPUMP VSS cap_cmim w=103u l=103u m=4
 

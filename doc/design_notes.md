@@ -160,7 +160,13 @@ Four changes bring the sample to 4.4 to 7.9 ns after the turn-off (zcs, tt, scra
 
 The zcs bench then held code 23 from code 0 and 24 from code 63, with 10.1% and 11.0% of the peak
 at turn-off from the ninth cycle on (tt, scratch run, before the substrate PNP below was changed).
-The residual that is still read as too long is about 8% of the peak, so the search settles there.
+A second look at the final zcs waveform (tt, from code 0, with the 300-unit PNP) shows the bias
+turned round. The search settles at codes 23 and 24 with the current already reversed at P0's
+turn-off, −7% to −11% of the peak. At the sample, 4.6 ns later, the current is −0.2 to −0.3 mA,
+yet LX is still 3 to 37 mV above VOUT, so the comparator reads "too short" and the code steps up.
+The likely cause, not yet checked, is the faster gate edge of P0 coupling into LX through P0's
+gate-drain capacitance. The row holds at tt (11.0% worst), but this offset, and not the late
+sample, now sets where the search settles.
 
 ## Substrate PNP leakage
 
