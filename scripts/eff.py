@@ -112,7 +112,11 @@ def main():
         directory = os.environ["SIGNOFF_DIR"]
         columns = wf.read_wrdata(os.path.join(directory, "eff.dat"), measure.WAVES + measure.CODE_WAVES + ["v(xdut.ph1)"])
         figures, rows = measure.converter_figures(columns, conditions["vdd"], conditions["fclk"], held=HELD_CYCLES)
-        figures["cpu_s_per_cycle"] = measure.cpu_seconds(directory, "eff.log") / len(rows)
+        cpu = measure.cpu_seconds(directory, "eff.log")
+        if os.path.exists(os.path.join(directory, "eff_default.log")):
+            # the run that stopped counts too
+            cpu += measure.cpu_seconds(directory, "eff_default.log")
+        figures["cpu_s_per_cycle"] = cpu / len(rows)
         figures["code_held"] = rows[-1]["code"]
         conduction, leakage = n0_losses(columns, rows[-HELD_CYCLES:])
         energy_in = figures["p_in_nw"] * 1e-9 / conditions["fclk"]
