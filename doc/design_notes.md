@@ -211,6 +211,19 @@ the default tolerances (its ff_hot run stops in the third cycle and then gives 5
 them always. main and zcs at ss_cold still stop at the release, and stay listed. The zcs bench
 holds the latches only after the search from code 0, as after power-up.
 
+## Runs that still stop
+
+These stops were met in this round and are not mended yet (each is in `signoff/pending`):
+
+- main and zcs at ss_cold stop with 'timestep too small' 21 ms after the supply ramp, where the
+  power-on reset releases. The tight tolerances carry it but cost 1.7 times the CPU time.
+- main at ff_hot stops at 0.743 s on a time reversal that d_cosim reports from Icarus. The command
+  benches now count that message as a stop.
+- net at tt stops in its seventh cycle at the substrate PNP. The 1 ohm emitter resistor had let it
+  run with the single 600 um2 device; with the 300 units it stops at the same place again.
+- eff at ss_cold stops 3.8 to 4 ms after the ramp at either tolerance.
+- zcs samples 3 and 5 at tt stop in the search from code 0.
+
 ## Leak bench read the selector too
 
 The leak bench read P0's leakage as the whole current from VOUT, which also carries the supply
