@@ -8,32 +8,26 @@ VEP ?= 80m
 RELEC ?= 1meg
 L ?= 47u
 
-.PHONY: all search cosim tables typ test unit logic-sim signoff corners core core-layout model logic datasheet clean
+.PHONY: all search xlogic tables typ test unit logic-sim signoff corners core core-layout model logic datasheet clean
 
-all: search cosim
+all: search xlogic
 
 # generated netlist of the search logic, committed
 search:
 	$(PYTHON) scripts/gen_search.py
 
-# the search logic as the whole-converter benches run it, through d_cosim
-# (zcs_search_preset63 starts the zcs bench from code 63)
-cosim: build/cosim/zcs_search_cosim build/cosim/zcs_search_preset63
+# the search logic as the whole-converter benches run it: its RTL synthesised to XSPICE gates
+xlogic: build/xspice/zcs_search.cir
 
-build/cosim/zcs_search_cosim: rtl/zcs_search.sv benches/zcs_search_cosim.sv
-	mkdir -p build/cosim
-	iverilog -g2012 -s zcs_search_cosim -o $@ benches/zcs_search_cosim.sv rtl/zcs_search.sv
-
-build/cosim/zcs_search_preset63: rtl/zcs_search.sv benches/zcs_search_cosim.sv
-	mkdir -p build/cosim
-	iverilog -g2012 -DPRESET=63 -s zcs_search_cosim -o $@ benches/zcs_search_cosim.sv rtl/zcs_search.sv
+build/xspice/zcs_search.cir: rtl/zcs_search.sv scripts/gen_xspice.py
+	$(PYTHON) scripts/gen_xspice.py
 
 tables:
 	$(PYTHON) scripts/tables.py
 
 typ:
 	@$(PYTHON) scripts/typ.py --check --code '$(CODE)' --vep '$(VEP)' --relec '$(RELEC)' --inductor '$(L)'
-	@$(MAKE) --no-print-directory cosim
+	@$(MAKE) --no-print-directory xlogic
 	$(PYTHON) scripts/typ.py --code '$(CODE)' --vep '$(VEP)' --relec '$(RELEC)' --inductor '$(L)'
 
 unit:
@@ -47,7 +41,7 @@ logic-sim:
 signoff:
 	signoff run signoff/mainboost.toml
 
-test: search cosim unit logic-sim core
+test: search xlogic unit logic-sim core
 	git diff --exit-code -- cells/mb_search.sp
 	signoff run signoff/mainboost.toml
 	@echo "pending (signoff/pending):"
@@ -70,7 +64,7 @@ core-layout:
 
 # every bench at each corner and the samples, then the block benches at crossed corners,
 # into doc/corners.md
-corners: cosim
+corners: xlogic
 	$(PYTHON) scripts/corners.py
 
 model logic datasheet:

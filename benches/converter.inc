@@ -1,13 +1,27 @@
 * whole-converter fixture: electrode, inductor, output capacitor, supplies and the search logic as RTL
 
 .include cells/mainboost.sp
+.include build/xspice/zcs_search.cir
 
-* search logic as its RTL through d_cosim (Icarus), behind bridges at its levels
+* search logic as its RTL, synthesised to XSPICE digital gates (make xlogic), behind bridges at
+* its levels. XSPICE backs the gates up with the analog solver when a step is rejected.
 * The D outputs leave through sg13g2 buffers on VDDL, so they sit at 0 V while the header is
 * off, as the standard cells' own outputs do.
 .subckt search_rtl READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL VSS
 ain [READY UP RSTN] [ready_bit up_bit rstn_bit] bridge_in
-alogic [ready_bit up_bit rstn_bit] [d5 d4 d3 d2 d1 d0] logic
+xgates ready_bit up_bit rstn_bit q0 q1 q2 q3 q4 q5 zcs_search_gates
+* Start code for the zcs bench: while preset_done is 0 the outputs show 63. It starts at 1 (no
+* preset) unless the bench starts it at 0; it then rises at the first falling edge of RSTN after
+* RSTN has risen, so the first SEARCH window loads 63 into the latches.
+arisen one_p rstn_bit NULL NULL risen NULL preset_ff
+apreset risen ~rstn_bit NULL NULL preset_done NULL preset_start
+aone one_p preset_one
+ao0 [q0 ~preset_done] d0 preset_or
+ao1 [q1 ~preset_done] d1 preset_or
+ao2 [q2 ~preset_done] d2 preset_or
+ao3 [q3 ~preset_done] d3 preset_or
+ao4 [q4 ~preset_done] d4 preset_or
+ao5 [q5 ~preset_done] d5 preset_or
 aout [d0 d1 d2 d3 d4 d5] [da0 da1 da2 da3 da4 da5] bridge_out
 xb0 D_0 da0 VDDL VSS sg13g2_buf_1
 xb1 D_1 da1 VDDL VSS sg13g2_buf_1
@@ -16,7 +30,10 @@ xb3 D_3 da3 VDDL VSS sg13g2_buf_1
 xb4 D_4 da4 VDDL VSS sg13g2_buf_1
 xb5 D_5 da5 VDDL VSS sg13g2_buf_1
 .model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/zcs_search_cosim"]
+.model preset_ff d_dff ic=0
+.model preset_start d_dff ic=1
+.model preset_one d_pullup
+.model preset_or d_or rise_delay=1n fall_delay=1n
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n
 .ends search_rtl
 

@@ -14,7 +14,7 @@ vsearch search0 0 pwl(0 0 {tsearch} 0 {tsearch+10n} {vdd} {tfirst+9.5/fclk} {vdd
 
 .control
 set num_threads=1
-* keep the usual truncation tolerance: the d_cosim logic has no analog state to protect
+* keep the usual truncation tolerance: the XSPICE logic has no analog state to protect
 set xtrtol=7
 set numdgt=12
 set wr_singlescale

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """CPU seconds of the ngspice process that runs this, for a deck's 'shell' line.
 
-ngspice's own rusage prints nothing once d_cosim has loaded Icarus, so the decks ask here."""
+Every deck asks here, so that each bench reads its CPU time in the same way."""
 
 import os
 import sys

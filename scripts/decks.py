@@ -53,8 +53,8 @@ def deck(title, conditions, body, fixture=True):
     return "\n".join(lines).replace("$ROOT", ROOT)
 
 
-# what ngspice prints when a run ends early; d_cosim stops the run on a time reversal in Icarus
-STOPS = ("fatal", "aborted", "timestep too small", "time reversal")
+# what ngspice prints when a run ends early
+STOPS = ("fatal", "aborted", "timestep too small")
 
 
 def run_ngspice(name, text):

@@ -147,8 +147,8 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-# d_cosim only warns when Icarus cannot load the logic, and the run goes on with its outputs at 0
-COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator")
+# what ngspice prints when the search logic's gates are missing (make xlogic not run)
+LOGIC_FAILURES = ("could not find include file", "unable to find definition of model")
 
 
 def read_log(directory, log="run.log"):
@@ -159,8 +159,8 @@ def read_log(directory, log="run.log"):
             text = handle.read()
     except OSError:
         raise wf.WaveformError(f"cannot read {path}")
-    for failure in COSIM_FAILURES:
-        if failure in text:
+    for failure in LOGIC_FAILURES:
+        if failure in text.lower():
             raise wf.WaveformError(f"{path}: the search logic did not load ({failure})")
     return text
 

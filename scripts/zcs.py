@@ -3,7 +3,7 @@
 
 Runs under signoff as a command bench, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
 $SIGNOFF_DIR. The search logic runs as its RTL. Code 63 is loaded by a first SEARCH window in
-which the logic's outputs show 63 (benches/zcs_search_cosim.sv, PRESET). The held cycles after
+which the logic's outputs show 63 (the preset flip-flop of benches/converter.inc). The held cycles after
 SEARCH falls run on the hold deck (scripts/hold.py), from the code that the search from code 0
 found, as after power-up.
 ZCS_HOLD_ONLY=N runs the hold deck alone from code N, for development."""
@@ -40,7 +40,9 @@ def run(start):
     body = converter_run(name, "0 0 " + search, "{tfirst+(hold+searching)/fclk-0.2m}", WAVES)
     text = deck(f"mainboost zcs: search from code {start}", conditions, body)
     if start:
-        text = text.replace("/build/cosim/zcs_search_cosim", f"/build/cosim/zcs_search_preset{start}")
+        if start != 63:
+            raise ValueError("the preset of benches/converter.inc shows code 63 only")
+        text = text.replace(".model preset_start d_dff ic=1", ".model preset_start d_dff ic=0")
     simulate(name, text)
     directory = os.environ["SIGNOFF_DIR"]
     columns = wf.read_wrdata(os.path.join(directory, name + ".dat"), measure.SEARCH_WAVES)

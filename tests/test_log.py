@@ -19,7 +19,7 @@ class LogTest(unittest.TestCase):
 
     def test_logic_not_loaded_fails(self):
         with self.assertRaises(wf.WaveformError):
-            measure.cpu_seconds(CASES, "cosim_missing.log")
+            measure.cpu_seconds(CASES, "logic_missing.log")
 
     def test_no_cpu_line_fails(self):
         with self.assertRaises(wf.WaveformError):

@@ -43,7 +43,7 @@ current.
 Each figure is from `signoff sim signoff/mainboost.toml BENCH` on the schematic netlists, which
 include junction areas and estimated wire loads, in scratch runs of the commit that the figure
 first appeared in; the CI run of `signoff run` repeats them. The whole-converter benches run the
-search logic as its RTL through d_cosim, and every other block on transistors. The drawn blocks'
+search logic as its RTL synthesised to XSPICE digital gates, and every other block on transistors. The drawn blocks'
 own rows run on their extracted netlists (`signoff/mb_*.toml`).
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
