@@ -121,6 +121,21 @@ Once d_cosim has loaded Icarus, ngspice's `rusage` prints nothing, so the first 
 had no CPU figure and its measurement stopped. The decks now call `scripts/cpu_time.py` through
 `shell`, which reads the ngspice process's own CPU ticks from /proc.
 
+## Time reversal in the co-simulation
+
+In the CI run of the second landing, eff's mismatch samples 3 and 5 gave no figure. Each first
+stopped at the default tolerances, at the substrate PNP on a rising clock edge (below), and the
+rerun at the tight tolerances then printed "time reversal in Icarus Shim VPI" at 0.587 s and
+"output scheduled with impossible delay" for the logic, which the command benches count as a stop.
+ngspice had rejected a time step after Icarus had already moved on, and Icarus cannot go back;
+main at ff_hot had stopped on the same message. The whole-converter benches now run the search
+logic as XSPICE digital gates, which Yosys synthesises from the same RTL (`make xlogic`,
+`scripts/gen_xspice.py`). XSPICE's event-driven gates back up with the analog solver. The start
+code 63 of the zcs bench is a preset flip-flop in the fixture. A unit test runs the gates on a
+random UP sequence with two resets against a plain model of the RTL. With the gates, lx0 at tt
+gives the same figures as before (-0.427 V, 70.4% left at turn-off), and main at ff_hot runs its
+20 cycles (0.43 nW, LX 0.12 V above VOUT in the held cycles; scratch runs of this commit).
+
 ## Control power not read
 
 The ctrl bench printed its figure as `p_ctl_nw` while the control_power row reads `p_ctrl_nw`,
