@@ -55,11 +55,60 @@ clx LX 0 5p
 * substrate under P0's n-well. The model's reverse leakage grows with the square of a, so one
 * 600 um2 device leaked 40 nA at ff, bcs, 60 C where 300 units leak 0.13 nA.
 * The model's emitter resistance comes to 33 mohm; 1 ohm stands for the drain stripes' contacts.
-* It let net run through at tt with one 600 um2 device; with the 300 units net stops again there.
-xpnp 0 VOUT lx_emitter pnpMPA a=2p p=6u ac=20p pc=18u m=300
+xpnp 0 VOUT lx_emitter pnpMPA_rb a=2p p=6u ac=20p pc=18u m=300
 * ngspice puts gmin across every junction, and 300 units at the default 1e-12 S drew 0.8 nA from
 * VOUT at tt, half the harvest. 1e-15 S leaves the models' own leakage.
 .option gmin=1e-15
+
+* The kit's pnpMPA (its HBT model library, subcircuit pnpMPA) with one change: the base
+* resistance is the constant rb, without the knee irb = 1 fA and rbm = 0.9 rb. Held off, the
+* PNP's base current sits at femtoamperes, right at that knee, and ngspice's Gummel-Poon code
+* takes the base resistance from the base current without its derivative. The whole-converter
+* runs stopped there with 'timestep too small' on rising clock edges and at the power-on release
+* at ss_cold; without the knee they run through (design notes, 'Substrate PNP base resistance').
+* Every other parameter, and the corner factors sgp_mpa_*, are the kit's.
+.subckt pnpMPA_rb c b e
+.param a=2p p=6u ac=13.33p pc=14.64u
++ dev_a=a*1e12 dev_p=p*1e6 sub_a=ac*1e12 sub_p=pc*1e6
+QpnpMPA c b e pnpMPA_rb_mod area=dev_a
+.model pnpMPA_rb_mod pnp
++ level = 1
++ tnom = 27
++ is = '1.660E-19*sgp_mpa_is'
++ nf = 1.015
++ ise = 1e-022
++ ne = 1
++ bf = '1.10*sgp_mpa_bf'
++ ikf = 0.0003
++ vaf = 100
++ nr = 1
++ isc = '(isc0*(sub_a))/(dev_a)'
++ nc = 1
++ br = 0.00015
++ ikr = '(ikr0*(sub_a))/(dev_a)'
++ var = 150
++ rb = 'rb0*sgp_mpa_rb'
++ re = '20*sgp_mpa_re'
++ rc = '(rc0/(sub_a))*(dev_a)*sgp_mpa_rc'
++ cje = '1.72e-015*sgp_mpa_cje'
++ vje = 0.46
++ mje = 0.126
++ cjc = '((ccb0*(sub_a))/(dev_a))*sgp_mpa_cjc'
++ vjc = 0.58
++ mjc = 0.3
++ cjs = 0
++ vjs = 0.95
++ mjs = 0.5
++ xtb = 2.44
++ xti = 2.54
++ eg = 1.17
++ trm1 = 0.001
++ trm2 = 0
++ trc1 = -0.01121
++ trc2 = 3.02E-005
++ tre1 = 0
++ tre2 = 0
+.ends pnpMPA_rb
 rpnp lx_emitter LX 1
 
 * C_DD precharged to vout0, the corner supply unless the bench ramps it
