@@ -226,6 +226,22 @@ the default tolerances (its ff_hot run stops in the third cycle and then gives 5
 them always. main and zcs at ss_cold still stop at the release, and stay listed. The zcs bench
 holds the latches only after the search from code 0, as after power-up.
 
+## Substrate PNP base resistance
+
+net at tt stopped with 'timestep too small' at 0.46975 s, and eff's samples 3 and 5 at 0.3916 s
+and 0.8604 s: each exactly a rising clock edge (1 ms plus a whole number of periods), about
+110 ns into it, with trouble named at the substrate PNP. Pre-edge breakpoints (20 and 10 us
+before each edge) moved the stop to the edge of cycle 13, a 50 us maximum step to that of cycle
+12, and gmin at 1e-12 to that of cycle 4 (net, tt, scratch runs). The kit's pnpMPA gives its base
+resistance a knee at irb = 1 fA, from rb down to rbm = 0.9 rb, and ngspice's Gummel-Poon code
+sets that resistance from the base current of the last iterate without its derivative. Held off,
+the PNP's base current sits at femtoamperes, at the knee. A scratch copy with the same model and
+a constant base resistance (irb and rbm left out) ran net's 20 cycles at tt: 0.736 nW into C_DD,
+46.2% (net, scratch run of the commit before this one). The fixture now places that model as
+`pnpMPA_rb`, the kit's subcircuit text with only those two parameters left out, so that the
+corner factors still apply. The only difference is that the base resistance stays at 700 ohm where the
+kit's falls toward 630 ohm once the base carries more than about a femtoampere.
+
 ## Runs that still stop
 
 These stops were met in this round and are not mended yet (each is in `signoff/pending`):
