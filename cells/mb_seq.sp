@@ -88,32 +88,16 @@ xq2b t2b T2GO VSS VSS sg13_hv_nmos w=1u l=0.45u
 xq2c q2 set VCTL VCTL sg13_hv_pmos w=4u l=0.4u
 xq2d t2b T2GO q2 VCTL sg13_hv_pmos w=4u l=0.4u
 
-* STROBE from P0's real turn-off, some 3 to 25 ns after P0OFF
-* Two errors meet at the sample, and this delay sets them against each other. P0's gate edge
-* kicks LX some 110 to 130 mV above VOUT through its gate-drain capacitance (about 10 pF on LX),
-* so an early sample reads a reversed current as a forward one; a current left at turn-off runs
-* down at (VOUT - VEP/2)/L, about 18 mA/us, so a late sample reads a small forward current as a
-* reversed one. The search settles where the two cancel, I = a*tau/2 - K*C/tau, which is near
-* zero for tau of 8 to 12 ns after the turn-off. With STROBE 4.4 ns after the turn-off at tt and
-* 1.6 ns at ff_hot, the search settled 7 to 17% reversed (zcs, CI run of the second landing).
-* STROBE clocks the comparator directly and drives its tail.
+* STROBE from P0's real turn-off, two gates after P0OFF
+* With 0.3 mA left at turn-off the body diode ends the current within about 10 ns and LX falls
+* back through VOUT, so every ns between P0's turn-off and the comparator's sample reads a short
+* t2 as a long one. STROBE clocks the comparator directly and drives its tail.
 xk1a stb T2DONE k1 VSS sg13_hv_nmos w=2u l=0.45u
 xk1b k1 P0OFF VSS VSS sg13_hv_nmos w=2u l=0.45u
 xk1c stb T2DONE VCTL VCTL sg13_hv_pmos w=2u l=0.4u
 xk1d stb P0OFF VCTL VCTL sg13_hv_pmos w=2u l=0.4u
-* delay: 33 kohm of rhigh (20 squares) into 100 fF of MIM between two hv inverters. The devices
-* that start the delay are off between strobes, where an lv device would leak a nanoampere at
-* ff, 60 C, so all are hv; the wide p device and the wide n device after the RC keep ss at
-* 0.8 V in hand. stb to STROBE: 7.8 ns at tt, 3.3 ns at ff, bcs, 60 C, 1.1 V, 24.9 ns at ss,
-* wcs, 0 C, 0.8 V (scratch deck of this chain, 20 fF load).
-xk2n stbn stb VSS VSS sg13_hv_nmos w=1u l=0.45u
-xk2p stbn stb VCTL VCTL sg13_hv_pmos w=8u l=0.4u
-xkr stbn stbr VSS rhigh w=0.5u l=10u
-xkc stbr VSS cap_cmim w=8u l=8u
-xk3n stbd stbr VSS VSS sg13_hv_nmos w=4u l=0.45u
-xk3p stbd stbr VCTL VCTL sg13_hv_pmos w=1u l=1u
-xk4n STROBE stbd VSS VSS sg13_hv_nmos w=4u l=0.45u
-xk4p STROBE stbd VCTL VCTL sg13_hv_pmos w=8u l=0.4u
+xk4n STROBE stb VSS VSS sg13_hv_nmos w=4u l=0.45u
+xk4p STROBE stb VCTL VCTL sg13_hv_pmos w=8u l=0.4u
 
 * wire load estimate
 cw1 ckb VSS 2f
@@ -131,6 +115,4 @@ cw12 setb VSS 2f
 cw13 set VSS 2f
 cw14 t2b VSS 2f
 cw15 stb VSS 2f
-cw16 stbn VSS 1f
-cw17 stbd VSS 1f
 .ends mb_seq

@@ -242,6 +242,27 @@ a constant base resistance (irb and rbm left out) ran net's 20 cycles at tt: 0.7
 corner factors still apply. The only difference is that the base resistance stays at 700 ohm where the
 kit's falls toward 630 ohm once the base carries more than about a femtoampere.
 
+## Search settles reversed at ff_hot: a delayed STROBE (first attempt)
+
+At ff_hot the zcs bench's search settled with the current reversed at P0's turn-off (-11% and
+-15% in the last two cycles from code 0, CI run of the second landing). Its waveform shows why:
+as P0's gate rises it kicks LX some 130 mV above VOUT (110 mV at tt) through P0's gate-drain
+capacitance, and LX then falls at the reversed current over about 10 pF, 30 mV/ns for 0.3 mA.
+STROBE came 1.6 ns after the turn-off at ff_hot and 4.4 ns at tt, while the kick still held LX
+above VOUT, so the comparator read a reversed current as "too short". A current left forward runs
+down at about (VOUT - VEP/2)/L, so a late sample errs the other way; the two cancel at
+I = a*tau/2 - K*C/tau, near zero for tau of 8 to 12 ns.
+
+A first attempt put an RC delay (33 kohm of rhigh into 100 fF) between two hv inverters ahead of
+STROBE's driver: 7.8 ns at tt, 3.3 ns at ff, 24.9 ns at ss, wcs, 0 C, 0.8 V, on its own. An lv
+version was faster at ss, but an off lv n device leaks 2.7 nA at ff, 60 C, 1.1 V, and the devices
+that start the delay are off between strobes. In the main bench (scratch runs of the commit that
+added it) ff_hot then ended its search at code 34 with -9.7% left at turn-off, where it had ended
+at 24%, but tt took the wrong decision in its first cycle from cold (code 48 from 32 with LX
+1.4 V below VOUT at the sample), ran out of search cycles and held code 27 at -22%. The delay is
+taken out again; what upsets the first decision at tt is not yet known. It stays an open attempt
+on the zcs_current row at ff_hot.
+
 ## Runs that still stop
 
 These stops were met in this round and are not mended yet (each is in `signoff/pending`):
