@@ -237,10 +237,16 @@ resistance a knee at irb = 1 fA, from rb down to rbm = 0.9 rb, and ngspice's Gum
 sets that resistance from the base current of the last iterate without its derivative. Held off,
 the PNP's base current sits at femtoamperes, at the knee. A scratch copy with the same model and
 a constant base resistance (irb and rbm left out) ran net's 20 cycles at tt: 0.736 nW into C_DD,
-46.2% (net, scratch run of the commit before this one). The fixture now places that model as
-`pnpMPA_rb`, the kit's subcircuit text with only those two parameters left out, so that the
-corner factors still apply. The only difference is that the base resistance stays at 700 ohm where the
-kit's falls toward 630 ohm once the base carries more than about a femtoampere.
+46.2% (net, scratch run). The fixture now places that model as `pnpMPA_rb`, the kit's subcircuit
+text with only those two parameters left out, so that the corner factors still apply. The only
+difference is that the base resistance stays at 700 ohm where the kit's falls toward 630 ohm
+once the base carries more than about a femtoampere.
+
+It is not the whole cure. main at ss_cold then ran through the power-on release that had stopped
+it (scratch run), but in the next CI-time run five of eff's eight runs still stopped at the
+default tolerances, three of them on a clock edge or at SEARCH's rise with trouble named at the
+PNP, and were run again at the tight ones. A stop shows up only in a long run, and a different
+stop time or saved vector moves it, so one scratch run that passes proves little.
 
 ## Search settles reversed at ff_hot: a delayed STROBE (first attempt)
 
