@@ -33,7 +33,7 @@ xb5 D_5 da5 VDDL VSS sg13g2_buf_1
 .model preset_ff d_dff ic=0
 .model preset_start d_dff ic=1
 .model preset_one d_pullup
-.model preset_or d_or rise_delay=1n fall_delay=1n
+.model preset_or d_or rise_delay=1p fall_delay=1p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n
 .ends search_rtl
 

@@ -1,7 +1,8 @@
 """The search logic's XSPICE gates (make xlogic) against the search as the RTL states it.
 
-ngspice runs the gates on a random UP sequence (fixed seed) with two resets, and every code
-after a READY edge must equal the code of a plain model of rtl/zcs_search.sv."""
+ngspice runs the gates on a random UP sequence (fixed seed) with two resets, UP settling 2 ns
+before each READY edge, and every code after a READY edge must equal the code of a plain model
+of rtl/zcs_search.sv."""
 
 import os
 import random
@@ -36,11 +37,12 @@ def reference(ups):
 
 
 def deck(ups):
-    # steps 10 ns wide, so that neither input ramps between edges
+    # UP settles 2 ns before READY rises, closer than the comparator gives it (about 4 ns);
+    # steps 10 ps wide, so that neither input ramps between edges
     up_points, rstn_points, previous = ["0 0"], ["0 0"], 0
     for edge, up in enumerate(ups):
         start = edge * PERIOD
-        up_points.append(f"{start + 0.99e-6:.9g} {previous} {start + 1e-6:.9g} {up}")
+        up_points.append(f"{start + 4.99799e-6:.9g} {previous} {start + 4.998e-6:.9g} {up}")
         previous = up
         if edge in RESETS:
             rstn_points.append(f"{start + 1.98e-6:.9g} 1 {start + 1.99e-6:.9g} 0 {start + 2.2e-6:.9g} 0 "
