@@ -136,6 +136,16 @@ random UP sequence with two resets against a plain model of the RTL. With the ga
 gives the same figures as before (-0.427 V, 70.4% left at turn-off), and main at ff_hot runs its
 20 cycles (0.43 nW, LX 0.12 V above VOUT in the held cycles; scratch runs of this commit).
 
+The gates first had XSPICE's usual 1 ns a gate. In the next CI-time run every eff run then held
+code 30 where it had held 23 or 24, at 62 to 73% instead of 74 to 76%, and each had gone from
+code 32 to 48 in its first cycle. A scratch run that saved the comparator's outputs showed UP
+falling from the comparator's reset level 4 ns before READY rose, while the path from UP through
+some eight gates to the flip-flops took 8 ns, so the flip-flops took the reset level. The RTL
+has no delays, and the gates now get 1 ps; the first decision then goes from 32 to 16 (main, tt,
+scratch run). The unit test now lets UP settle 2 ns before READY, and it fails with the 1 ns
+gates. The standard cells on VDDL need time there too: how much, against those 4 ns at ss_cold,
+is not simulated yet and is listed as the logic's setup margin.
+
 ## Control power not read
 
 The ctrl bench printed its figure as `p_ctl_nw` while the control_power row reads `p_ctrl_nw`,
@@ -265,9 +275,10 @@ version was faster at ss, but an off lv n device leaks 2.7 nA at ff, 60 C, 1.1 V
 that start the delay are off between strobes. In the main bench (scratch runs of the commit that
 added it) ff_hot then ended its search at code 34 with -9.7% left at turn-off, where it had ended
 at 24%, but tt took the wrong decision in its first cycle from cold (code 48 from 32 with LX
-1.4 V below VOUT at the sample), ran out of search cycles and held code 27 at -22%. The delay is
-taken out again; what upsets the first decision at tt is not yet known. It stays an open attempt
-on the zcs_current row at ff_hot.
+1.4 V below VOUT at the sample), ran out of search cycles and held code 27 at -22%. The delay was
+taken out again. That first decision turned out to come from the search logic's gate delays
+(see 'Time reversal in the co-simulation'), which upset ff_hot's first decision as well, so this
+attempt is not judged yet; it stays open on the zcs_current row at ff_hot.
 
 ## Runs that still stop
 
