@@ -198,9 +198,10 @@ whole-converter runs. These are the cases that the circuits failed, numbered as 
    * - 17
      - The whole converter did not run in ngspice.
      - Every whole-converter row unmeasured.
-     - The substrate PNP's collector area, the search logic as its RTL through d_cosim, and
-       time-step aids where the switches move and where the reset settles (design notes,
-       "Whole-converter runs stop in ngspice").
+     - The substrate PNP's collector area and a constant base resistance, the search logic as
+       XSPICE gates synthesised from its RTL, time-step aids where the switches move and where
+       the reset settles, and a rerun at tighter tolerances in eff and zcs after a stop (design
+       notes, "Whole-converter runs stop in ngspice", "Substrate PNP base resistance").
      - Every whole-converter bench prints ``cpu_s_per_cycle``; CI prints its run time.
    * - 18
      - Efficiency from ½ C_DD ΔV² is below the solver's tolerance on one cycle.
