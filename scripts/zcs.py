@@ -43,16 +43,11 @@ def run(start):
         if start != 63:
             raise ValueError("the preset of benches/converter.inc shows code 63 only")
         text = text.replace(".model preset_start d_dff ic=1", ".model preset_start d_dff ic=0")
-    # a run that stops at the default tolerances is run once more at the tight ones
-    simulate(name, text, retry=True)
+    simulate(name, text)
     directory = os.environ["SIGNOFF_DIR"]
     columns = wf.read_wrdata(os.path.join(directory, name + ".dat"), measure.SEARCH_WAVES)
     figures = measure.search_figures(columns, conditions["vdd"])
-    cpu = measure.cpu_seconds(directory, name + ".log")
-    if os.path.exists(os.path.join(directory, name + "_default.log")):
-        # the run that stopped counts too
-        cpu += measure.cpu_seconds(directory, name + "_default.log")
-    figures["cpu_s_per_cycle"] = cpu / figures.pop("cycles")
+    figures["cpu_s_per_cycle"] = measure.cpu_seconds(directory, name + ".log") / figures.pop("cycles")
     return figures
 
 
