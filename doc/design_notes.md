@@ -282,16 +282,17 @@ attempt is not judged yet; it stays open on the zcs_current row at ff_hot.
 
 ## Runs that still stop
 
-These stops were met in this round and are not mended yet (each is in `signoff/pending`):
+These stops are not mended yet (each row they leave without a figure is in `signoff/pending`):
 
-- main and zcs at ss_cold stop with 'timestep too small' 21 ms after the supply ramp, where the
-  power-on reset releases. The tight tolerances carry it but cost 1.7 times the CPU time.
-- main at ff_hot stops at 0.743 s on a time reversal that d_cosim reports from Icarus. The command
-  benches now count that message as a stop.
-- net at tt stops in its seventh cycle at the substrate PNP. The 1 ohm emitter resistor had let it
-  run with the single 600 um2 device; with the 300 units it stops at the same place again.
-- eff at ss_cold stops 3.8 to 4 ms after the ramp at either tolerance.
-- zcs samples 3 and 5 at tt stop in the search from code 0.
+- eff at ss_cold stops about 4 ms after the supply ramp, where the power-on reset releases, at
+  either tolerance; eff at ff_hot stops at its initial time point at either tolerance since the
+  substrate PNP lost its base-resistance knee, where it had given 51.5% after a rerun.
+- Four of eff's six tt runs stop at the default tolerances, on a clock edge, at SEARCH's rise or
+  in the supply ramp, and give their figures only on the rerun at the tight ones.
+- zcs at ss_cold and in samples 1, 2, 3 and 5 stops in one of its two searches (CI-time run of
+  this round). zcs reran such a search at the tight tolerances for a while in this round, and
+  all of those reruns went through, but with eff's reruns ahead of them they took the CI run to
+  about 110 minutes, against its limit of 120, so zcs runs each search once again.
 
 ## Leak bench read the selector too
 
