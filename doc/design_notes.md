@@ -290,9 +290,10 @@ These stops are not mended yet (each row they leave without a figure is in `sign
 - Four of eff's six tt runs stop at the default tolerances, on a clock edge, at SEARCH's rise or
   in the supply ramp, and give their figures only on the rerun at the tight ones.
 - zcs at ss_cold and in samples 1, 2, 3 and 5 stops in one of its two searches (CI-time run of
-  this round). zcs reran such a search at the tight tolerances for a while in this round, and
-  all of those reruns went through, but with eff's reruns ahead of them they took the CI run to
-  about 110 minutes, against its limit of 120, so zcs runs each search once again.
+  this round). For a while in this round zcs reran such a search at the tight tolerances. The
+  one rerun that finished (ss_cold, from code 63) went through, but with eff's reruns ahead of
+  them the reruns were heading the CI run past 110 minutes, against its limit of 120, so they
+  were stopped and zcs runs each search once again.
 
 ## Leak bench read the selector too
 
