@@ -121,7 +121,7 @@ SEARCHING = {
     "xseq.ckd": 0, "xseq.pb": 1, "xseq.pulse": 0, "xseq.cyc": 0, "xseq.cycb": 1, "xseq.dmb": 0,
     "DAMP": 1, "xseq.cyr": 0, "xseq.cyr1": 1, "xseq.start": 0, "xseq.startb": 1, "T1GO": 0,
     "PH1": 0, "PH2": 0, "xseq.setb": 1, "xseq.set": 0, "T2GO": 0, "xseq.t2b": 1, "xseq.stb": 1,
-    "xseq.stx": 0, "xseq.sty": 1, "STROBE": 0, "P0OFF": 1, "CLK": 1, "SEARCH": 1,
+    "STROBE": 0, "P0OFF": 1, "CLK": 1, "SEARCH": 1,
 }
 
 # nodes whose levels at the end of the closing run start the held run
