@@ -27,9 +27,11 @@ current.
 | row | limit | result | status |
 |---|---|---|---|
 | main function at typical (main_typ): efficiency over the last 5 of 20 cycles from cold, search acting | at least 40% | 77.7% at tt (`main`) | met, schematic |
-| efficiency at the main point, t1 trimmed (eff bench) | at least 40% | 75.4% at tt, 51.5% at ff_hot, 74.2 to 76.5% over the five mismatch samples (`eff`); ss_cold stops | met at tt and ff_hot, schematic |
-| current at P0 turn-off from the ninth cycle after SEARCH rises (zcs_current) | at most 15% of the peak | 10.1% from code 0, 11.0% from code 63 at tt; 9.4 to 11.3% from code 0 in three samples (`zcs`) | met at tt, schematic |
-| latched code bits that change in the 50 cycles after SEARCH falls (zcs_hold) | 0 | 0 at tt and ss_cold from code 21 (hold deck of `zcs` alone) | open: the search stops at ss_cold |
+| main function at every corner (main_corners): power into C_DD | above 0 | 1.24 nW at tt, 0.95 nW at ss_cold, 0.47 nW at ff_hot (`main`) | met, schematic |
+| efficiency at the main point, t1 trimmed (eff bench) | at least 40% | 75.4% at tt (`eff`); ss_cold and ff_hot stop in ngspice | open, schematic |
+| efficiency under mismatch (efficiency_mismatch) | at least 40% | 74.2 to 76.5% over the five samples at tt (`eff`) | met, schematic |
+| current at P0 turn-off from the ninth cycle after SEARCH rises (zcs_current) | at most 15% of the peak | 11.0% at tt, 36.8% at ff_hot; ss_cold stops (`zcs`) | open |
+| latched code bits that change in the 50 cycles after SEARCH falls (zcs_hold) | 0 | see `signoff/pending` | open |
 | control power, SEARCH low, 0.9 V, 27 °C, standard-cell search logic on transistors | at most 1.5 nW | 0.46 nW at tt (`ctrl`) | met, schematic |
 | P0 leakage ratio, super cut-off over gate at VDD, 1.1 V, 60 °C, VPUMP from the doubler | at most 0.1 | 0.055 worst, at ss_cold (0.019 at tt, `leak`) | met, schematic |
 | VPUMP start-up to 1.6 VDD at 0.8 V | at most 60 cycles | 3 cycles at every corner (`pump`) | met, schematic |
@@ -37,14 +39,16 @@ current.
 | t2 span at ss_cold and ff_hot, 0.8 and 1.1 V (project rows) | code 0 at most 40 ns, code 63 at least 300 ns | 32.8 ns and 336 ns worst (`t2`) | met, schematic |
 | code after VCTL ramps and a brown-out (project row cold_code) | code 0 | 0 at every corner (`cold`) | met, schematic |
 | P0's gate in every start-up cycle (project row pump_gate) | no missed cycle | none at any corner (`pump`) | met, schematic |
+| body-diode time and LX above VOUT in the held cycles (project rows diode_time_held, lx_peak_held) | at most 2 ns, at most 0.4 V | 0 ns at every corner, 0.25 V worst at ss_cold (`main`) | met, schematic |
+| lowest LX at code 0 and 1.1 V (project row lx_low_code0) | at least -0.3 V | -0.427 V at tt, -0.337 V at ff_hot; ss_cold stops (`lx0`) | open |
 | drawn core: mb_lshift, mb_doubler, mb_highside | DRC clean, LVS match | clean and matched (`make core`) | met, drawn |
-| corners, mismatch, tracking, model, logic and flow rows | see `signoff/pending` | | open |
+| tracking, model, logic and flow rows | see `signoff/pending` | | open |
 
-Each figure is from `signoff sim signoff/mainboost.toml BENCH` on the schematic netlists, which
-include junction areas and estimated wire loads, in scratch runs of the commit that the figure
-first appeared in; the CI run of `signoff run` repeats them. The whole-converter benches run the
-search logic as its RTL synthesised to XSPICE digital gates, and every other block on transistors. The drawn blocks'
-own rows run on their extracted netlists (`signoff/mb_*.toml`).
+Each figure is from the CI-time run of `signoff run` on commit 43a0e8d, on the schematic netlists,
+which include junction areas and estimated wire loads; the drawn blocks' rows and the DRC and LVS
+results are from `make core` in the same run. The whole-converter benches run the search logic
+as its RTL synthesised to XSPICE digital gates, and every other block on transistors. The drawn
+blocks' own rows run on their extracted netlists (`signoff/mb_*.toml`).
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -73,7 +77,7 @@ ngspice, Yosys and Icarus Verilog. Only a run whose last line is `SIGNOFF PASS` 
 | benches/ | ngspice testbenches; `converter.inc` is the shared whole-converter fixture |
 | rtl/ | the search logic in SystemVerilog, its testbench and synthesis script |
 | layout/ | the gdstk script that draws the core |
-| scripts/ | device tables, the search netlist generator, measurement code, `make typ` |
+| scripts/ | device tables, the search logic's netlist generators (standard cells, and XSPICE gates for the whole-converter benches), measurement code, `make typ` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, with their inputs in `tests/cases/` |
 | doc/ | design review, design notes and device tables |

@@ -291,9 +291,14 @@ These stops are not mended yet (each row they leave without a figure is in `sign
   in the supply ramp, and give their figures only on the rerun at the tight ones.
 - zcs at ss_cold and in samples 1, 2, 3 and 5 stops in one of its two searches (CI-time run of
   this round). For a while in this round zcs reran such a search at the tight tolerances. The
-  one rerun that finished (ss_cold, from code 63) went through, but with eff's reruns ahead of
-  them the reruns were heading the CI run past 110 minutes, against its limit of 120, so they
+  one rerun that finished (ss_cold, from code 63) stopped as well, and with eff's reruns ahead
+  of them the others were heading the CI run past 110 minutes, against its limit of 120, so they
   were stopped and zcs runs each search once again.
+- net at tt stops on the rising clock edge of cycle 13, and lx0 at ss_cold 0.1 us into its run,
+  both with trouble named at the substrate PNP.
+- The hold deck stopped at every corner in that run: it set two nodes of an older sequencer with
+  `.ic`, which ngspice refuses. They are gone from its list, and a unit test now checks that
+  every node it sets exists.
 
 ## Leak bench read the selector too
 
