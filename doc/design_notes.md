@@ -134,7 +134,8 @@ logic as XSPICE digital gates, which Yosys synthesises from the same RTL (`make 
 code 63 of the zcs bench is a preset flip-flop in the fixture. A unit test runs the gates on a
 random UP sequence with two resets against a plain model of the RTL. With the gates, lx0 at tt
 gives the same figures as before (-0.427 V, 70.4% left at turn-off), and main at ff_hot runs its
-20 cycles (0.43 nW, LX 0.12 V above VOUT in the held cycles; scratch runs of this commit).
+20 cycles (0.43 nW, LX 0.12 V above VOUT in the held cycles; scratch runs of this commit, with
+the 1 ns gates below).
 
 The gates first had XSPICE's usual 1 ns a gate. In the next CI-time run every eff run then held
 code 30 where it had held 23 or 24, at 62 to 73% instead of 74 to 76%, and each had gone from
