@@ -107,10 +107,15 @@ def instances(module):
     return lines
 
 
-# The RTL has no delays, and the gates get 1 ps. With 1 ns a gate the path from UP through some
-# eight gates to the flip-flops was still settling at READY's edge: UP settles about 4 ns before
-# READY, and the first decision from cold was taken on the comparator's reset level (main, tt,
-# scratch run). How much time the standard cells need there is the logic's own setup margin.
+# The RTL has no delays, and every gate and flip-flop gets 1 ps. With 1 ns a gate the path from
+# UP through some eight gates to the flip-flops was still settling at READY's edge: UP settles
+# about 4 ns before READY, and the first decision from cold was taken on the comparator's reset
+# level (main, tt, scratch run). How much time the standard cells need there is the logic's own
+# setup margin.
+DELAY = "1p"
+GATE_MODELS = ["d_and", "d_nand", "d_or", "d_nor", "d_xor", "d_xnor"]
+
+
 def main():
     module = synthesise()
     body = instances(module)
@@ -121,15 +126,10 @@ def main():
         "azero zero d_low",
         "aone one d_high",
         *body,
-        ".model d_and d_and rise_delay=1p fall_delay=1p",
-        ".model d_nand d_nand rise_delay=1p fall_delay=1p",
-        ".model d_or d_or rise_delay=1p fall_delay=1p",
-        ".model d_nor d_nor rise_delay=1p fall_delay=1p",
-        ".model d_xor d_xor rise_delay=1p fall_delay=1p",
-        ".model d_xnor d_xnor rise_delay=1p fall_delay=1p",
-        ".model d_inv d_inverter rise_delay=1p fall_delay=1p",
-        ".model d_buf d_buffer rise_delay=1p fall_delay=1p",
-        ".model d_ff d_dff clk_delay=1p set_delay=1p reset_delay=1p",
+        *[f".model {name} {name} rise_delay={DELAY} fall_delay={DELAY}" for name in GATE_MODELS],
+        f".model d_inv d_inverter rise_delay={DELAY} fall_delay={DELAY}",
+        f".model d_buf d_buffer rise_delay={DELAY} fall_delay={DELAY}",
+        f".model d_ff d_dff clk_delay={DELAY} set_delay={DELAY} reset_delay={DELAY}",
         ".model d_low d_pulldown",
         ".model d_high d_pullup",
         ".ends zcs_search_gates",

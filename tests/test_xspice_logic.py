@@ -38,7 +38,7 @@ def reference(ups):
 
 def deck(ups):
     # UP settles 2 ns before READY rises, closer than the comparator gives it (about 4 ns);
-    # steps 10 ps wide, so that neither input ramps between edges
+    # UP steps in 10 ps and RSTN in 10 ns, so that neither input ramps between edges
     up_points, rstn_points, previous = ["0 0"], ["0 0"], 0
     for edge, up in enumerate(ups):
         start = edge * PERIOD
