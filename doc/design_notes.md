@@ -281,6 +281,69 @@ taken out again. That first decision turned out to come from the search logic's 
 (see 'Time reversal in the co-simulation'), which upset ff_hot's first decision as well, so this
 attempt is not judged yet; it stays open on the zcs_current row at ff_hot.
 
+## Search settles reversed at ff_hot: a delayed STROBE (second attempt)
+
+With the search logic's gates at 1 ps (see 'Time reversal in the co-simulation'), the same RC
+delay went back in. At tt and ff_hot it did what it was meant to do (scratch runs of that
+commit): main ended at code 20 with 5.5% left at turn-off at tt (77.9%) and at code 33 with 5.0%
+at ff_hot, where it had ended at 8.2% and 14.9%; zcs at tt found code 21 from both ends with 3.9%,
+and at ff_hot codes 33 and 35 with 14.9%, and the hold deck changed no bit at either corner.
+
+At ss_cold it broke the search. main at ss_cold (with the start and time-step changes below)
+searched 32, 16, 8, 4, 2, 1, 0 and held code 0, with 15.4% left at turn-off, and zcs from code 0
+did the same. The chain's delay at ss, wcs, 0 C, 0.8 V is about 25 ns (27 ns with 40 fF on STROBE,
+against 8.5 ns at tt and 3.6 ns at ff, scratch deck of the chain), and it hardly depends on the
+resistor: with a quarter of it, or with wider inverters, it stays at 24 to 28 ns, because the hv
+devices at 0.8 V and 0 C switch near their threshold. A forward current left at turn-off ends in
+the body diode after about 32 ns per mA, so every sample later than that reads LX below VOUT
+and calls the code too long, and at ss_cold the search walked down to code 0. The delay was taken
+out again. What the sample needs is a delay near 5 ns at every corner, which three hv gates at
+0.8 V cannot give, while lv gates that could leak nanoamperes at ff_hot between strobes. This
+stays open on zcs_current at ff_hot.
+
+## Inconsistent start
+
+lx0 at ss_cold stopped on its first time step (100 ns) and eff at ff_hot at its initial time
+point, both with trouble named at the substrate PNP. Those benches gave C_DD the supply as its
+initial condition under `uic`, while every other node, the PNP's inner nodes among them, started
+at 0 V: P0's gate and drain, VMAX and the PNP's inner base sat at 0 V beside a charged VOUT, and
+the first step had to absorb it. A copy of the lx0 deck with a 1 ns first step ran past it; an
+operating point with C_DD held by `.ic` failed at the PNP instead. The fixture now charges C_DD
+with a current over the first 10 µs, beside the VCTL ramp, as the net bench already did, so that
+every node and every source starts at 0 V. lx0 at ss_cold then ran its three cycles and eff at
+ff_hot gave 51.5% at the default tolerances (scratch runs).
+
+## LX ring at code 0
+
+At code 0 and 1.1 V, P0 turns off with some 70% of the peak still flowing, the body diode carries
+it for about 40 ns with LX near VOUT + 0.75 V, and LX then rings down. With a damper of about
+2 kohm, near sqrt(L/C_LX), the ring was underdamped and went to -0.43 V at tt and -0.34 V at
+ff_hot, where N0's drain diode caught it. A damper of about 900 ohm gave -0.34 V at tt; about
+450 ohm (four times the width of device and resistor) gives -0.09 V at tt, -0.21 V at ss_cold and
+-0.05 V at ff_hot (lx0, scratch runs). The damper is on only while LX should sit at VIN, so it
+costs no conduction; its gate adds some 1 pW.
+
+## The power-on release in a long time step
+
+At ss_cold the power-on reset releases about 21 ms after the ramp, where the whole-converter runs
+took 1 ms steps. main at ss_cold stopped there in a scratch run of the second STROBE attempt,
+with trouble named at the substrate PNP, although the PNP sat reverse-biased with LX at VIN; the
+step before the stop was 1 ms long and PORN had begun to rise. The kit's MOS models are OSDI
+devices, which keep their last iterate after a rejected step, so a long step that fails across
+the release fails again at every shorter one. In a copy of that run cut at 30 ms, abstol=1e-13,
+chgtol=1e-16, the two together, and one PNP device of 300 units' area at gmin 1e-12 each stopped
+within 21.4 ms. Breakpoints every 100 µs from 1 to 41 ms, or a 100 µs maximum step, each ran
+through; the maximum step cost no more CPU time up to there (184 s to 29 ms against 200 s to the
+stop at 20.4 ms). Every whole-converter deck now takes a 100 µs maximum step. With it, main at
+ss_cold and track at tt ran past the points where they had stopped (scratch runs).
+
+eff at ss_cold, at 0.9 V, releases 4.15 ms after the ramp, and it still stopped there at the
+default tolerances with 100 µs steps, as PORB began to fall. In a copy cut at 5 ms, trtol=1
+stopped at the same place, and the cold bench's tolerances (abstol=1e-15 vntol=1e-7
+chgtol=1e-17 trtol=1) at 0.5 ms; a 10 µs maximum step ran through (240 s of CPU to 5 ms, against
+191 s to the stop); it was not tried over a whole run. eff keeps its rerun at the tight
+tolerances for such a stop.
+
 ## Runs that still stop
 
 These stops are not mended yet (each row they leave without a figure is in `signoff/pending`):
