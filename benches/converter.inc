@@ -111,17 +111,12 @@ QpnpMPA c b e pnpMPA_rb_mod area=dev_a
 .ends pnpMPA_rb
 rpnp lx_emitter LX 1
 
-* C_DD charged to vout0 (the corner supply, or 0 V where the bench drives VOUT) by a current
-* over the first 10 us, while VCTL ramps. Every node then starts at 0 V with every source at 0,
-* a consistent state. With C_DD given vout0 as its initial condition instead, P0's drain, the
-* substrate PNP's inner nodes and every gate sat at 0 V beside a charged VOUT, and the solver
-* stopped on the first step at ss_cold and ff_hot (design notes, 'Inconsistent start').
+* C_DD precharged to vout0, the corner supply unless the bench ramps it
 * Both board capacitors carry an ESR of 20 mohm. Without it the solver cannot recover from a
 * sub-ps time step, where 1 uF / dt swamps every other conductance in the matrix.
 vcdd VOUT vout_m 0
 rcdd vout_m vout_c 20m
-cdd vout_c 0 200n ic=0
-ipre 0 vout_c pwl(0 0 0.1u {200n*vout0/9.9u} 9.9u {200n*vout0/9.9u} 10u 0)
+cdd vout_c 0 200n ic={vout0}
 
 * 12.8 Hz clock through a real edge, first rising edge at tfirst
 vclk clk0 0 pulse(0 {vdd} {tfirst} 10n 10n {0.5/fclk} {1/fclk})

@@ -15,9 +15,7 @@ set num_threads=1
 set numdgt=12
 option method=gear reltol=1e-4 itl4=100 klu
 save v(VCTL) i(vctl) v(VPUMP)
-* a 100 us maximum step: where the power-on reset released inside a 1 ms step, the solver stopped
-* (design notes, 'The power-on release in a long time step')
-tran 10u $&tstop 0 100u uic
+tran 10u $&tstop 0 1m uic
 shell python3 $ROOT/scripts/cpu_time.py
 let to = from + period
 meas tran q_ctl integ i(vctl) from=$&from to=$&to

@@ -21,9 +21,7 @@ set wr_vecnames
 option method=gear reltol=1e-4 itl4=100 klu abstol=1e-13 vntol=1e-6 chgtol=1e-16
 save v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g)
 + v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
-* a 100 us maximum step: where the power-on reset released inside a 1 ms step, the solver stopped
-* (design notes, 'The power-on release in a long time step')
-tran 10u $&tstop 0 100u uic
+tran 10u $&tstop 0 1m uic
 shell python3 $ROOT/scripts/cpu_time.py
 wrdata lx0.dat v(CLK) v(LX) v(VIN) v(VOUT) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g)
 + v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)

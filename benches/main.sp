@@ -22,9 +22,7 @@ set wr_vecnames
 option method=gear reltol=1e-4 itl4=100 klu
 save v(CLK) v(LX) v(VIN) v(VOUT) v(VPUMP) i(lind) i(vctl) i(velec) i(vcdd) v(xdut.xhigh.g)
 + v(SEARCH) v(xdut.STROBE) v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)
-* a 100 us maximum step: where the power-on reset released inside a 1 ms step, the solver stopped
-* (design notes, 'The power-on release in a long time step')
-tran 10u $&tstop 0 100u uic
+tran 10u $&tstop 0 1m uic
 shell python3 $ROOT/scripts/cpu_time.py
 wrdata main.dat v(CLK) v(LX) v(VIN) v(VOUT) v(VPUMP) i(lind) i(vctl) i(velec) i(vcdd) v(xdut.xhigh.g)
 + v(SEARCH) v(xdut.STROBE) v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)

@@ -23,9 +23,7 @@ set wr_singlescale
 set wr_vecnames
 option @OPTIONS@
 save @WAVES@
-* a 100 us maximum step: where the power-on reset released inside a 1 ms step, the solver stopped
-* (design notes, 'The power-on release in a long time step')
-tran 10u $&tstop 0 100u uic
+tran 10u $&tstop 0 1m uic
 shell python3 $ROOT/scripts/cpu_time.py
 wrdata @NAME@.dat @WAVES@
 .endc
