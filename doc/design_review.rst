@@ -203,11 +203,11 @@ whole-converter runs. These are the cases that the circuits failed, numbered as 
      - The whole converter did not run in ngspice.
      - Every whole-converter row unmeasured.
      - The substrate PNP's collector area and a constant base resistance, the search logic as
-       XSPICE gates synthesised from its RTL, a start with every node and source at 0 V, time-step
-       aids where the switches move and where the reset settles, a 100 µs maximum step, and a
-       rerun at tighter tolerances in eff after a stop (design notes, "Whole-converter runs stop
-       in ngspice", "Substrate PNP base resistance", "Inconsistent start", "The power-on release
-       in a long time step").
+       XSPICE gates synthesised from its RTL, time-step aids where the switches move and where
+       the reset settles, and a rerun at tighter tolerances in eff after a stop (design notes,
+       "Whole-converter runs stop in ngspice", "Substrate PNP base resistance"). A start from 0 V
+       and a 100 µs maximum step were tried and taken out again (design notes, "Inconsistent
+       start", "The power-on release in a long time step").
      - Every whole-converter bench prints ``cpu_s_per_cycle``; CI prints its run time.
    * - 18
      - Efficiency from ½ C_DD ΔV² is below the solver's tolerance on one cycle.

@@ -308,10 +308,19 @@ point, both with trouble named at the substrate PNP. Those benches gave C_DD the
 initial condition under `uic`, while every other node, the PNP's inner nodes among them, started
 at 0 V: P0's gate and drain, VMAX and the PNP's inner base sat at 0 V beside a charged VOUT, and
 the first step had to absorb it. A copy of the lx0 deck with a 1 ns first step ran past it; an
-operating point with C_DD held by `.ic` failed at the PNP instead. The fixture now charges C_DD
-with a current over the first 10 µs, beside the VCTL ramp, as the net bench already did, so that
-every node and every source starts at 0 V. lx0 at ss_cold then ran its three cycles and eff at
+operating point with C_DD held by `.ic` failed at the PNP instead. The fixture was changed to
+charge C_DD with a current over the first 10 µs, beside the VCTL ramp, as the net bench already
+did, so that every node and every source started at 0 V. lx0 at ss_cold then ran its three cycles and eff at
 ff_hot gave 51.5% at the default tolerances (scratch runs).
+
+In the CI-time run of the commit that brought it in, together with the 100 µs maximum step of
+'The power-on release in a long time step' (commit 37f4ef8), eff gave 75.3% at tt, 75.2% at
+ss_cold and 51.5% at ff_hot, each at the default tolerances, and lx0 at tt -0.092 V. But main
+and zcs at ff_hot stopped at 12.0 µs, 2 µs after the charge had ended, main and zcs at ss_cold
+at 21.45 ms, ctrl at tt at 0.235 s and net at tt at 0.46975 s, and in the mismatch samples eff 1
+and 5 and zcs 1, 2 and 5 stopped. main_corners and control_power, which the run before had met,
+were left without a figure, so the run was stopped and the decks went back to C_DD's initial
+condition and the 1 ms step. lx0 at ss_cold therefore still stops on its first step.
 
 ## LX ring at code 0
 
@@ -319,8 +328,10 @@ At code 0 and 1.1 V, P0 turns off with some 70% of the peak still flowing, the b
 it for about 40 ns with LX near VOUT + 0.75 V, and LX then rings down. With a damper of about
 2 kohm, near sqrt(L/C_LX), the ring was underdamped and went to -0.43 V at tt and -0.34 V at
 ff_hot, where N0's drain diode caught it. A damper of about 900 ohm gave -0.34 V at tt; about
-450 ohm (four times the width of device and resistor) gives -0.09 V at tt, -0.21 V at ss_cold and
--0.05 V at ff_hot (lx0, scratch runs). The damper is on only while LX should sit at VIN, so it
+450 ohm (four times the width of device and resistor) gives -0.09 V at tt (lx0, scratch run on
+the decks of the last landing), and -0.21 V at ss_cold and -0.05 V at ff_hot (scratch runs with
+the 0 V start of 'Inconsistent start' and the second STROBE attempt, without which lx0 at
+ss_cold stops on its first step). The damper is on only while LX should sit at VIN, so it
 costs no conduction; its gate adds some 1 pW.
 
 ## The power-on release in a long time step
@@ -334,11 +345,14 @@ the release fails again at every shorter one. In a copy of that run cut at 30 ms
 chgtol=1e-16, the two together, and one PNP device of 300 units' area at gmin 1e-12 each stopped
 within 21.4 ms. Breakpoints every 100 µs from 1 to 41 ms, or a 100 µs maximum step, each ran
 through; the maximum step cost no more CPU time up to there (184 s to 29 ms against 200 s to the
-stop at 20.4 ms). Every whole-converter deck now takes a 100 µs maximum step. With it, main at
-ss_cold and track at tt ran past the points where they had stopped (scratch runs).
+stop at 20.4 ms). With a 100 µs maximum step in every whole-converter deck, main at ss_cold and
+track at tt ran past the points where they had stopped (scratch runs with the STROBE delay).
+Without the STROBE delay, in the CI-time run described under 'Inconsistent start', main and zcs
+at ss_cold stopped at the release all the same, at 21.45 ms, and the step went back to 1 ms.
 
-eff at ss_cold, at 0.9 V, releases 4.15 ms after the ramp, and it still stopped there at the
-default tolerances with 100 µs steps, as PORB began to fall. In a copy cut at 5 ms, trtol=1
+eff at ss_cold, at 0.9 V, releases 4.15 ms after the ramp. In a scratch run with the STROBE
+delay it still stopped there at the default tolerances with 100 µs steps, as PORB began to fall
+(without the delay, in the CI-time run, it ran through). In a copy cut at 5 ms, trtol=1
 stopped at the same place, and the cold bench's tolerances (abstol=1e-15 vntol=1e-7
 chgtol=1e-17 trtol=1) at 0.5 ms; a 10 µs maximum step ran through (240 s of CPU to 5 ms, against
 191 s to the stop); it was not tried over a whole run. eff keeps its rerun at the tight
