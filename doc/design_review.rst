@@ -55,8 +55,7 @@ First reading
      - The undamped ring of L and C_LX after each turn-off needs some 40,000 time points a
        cycle.
      - CI time for every whole-converter row.
-     - A damper of about 450 Ω, a quarter of sqrt(L/C_LX), joins LX to VIN from READY to the
-       next rising edge.
+     - A damper of about 2 kΩ joins LX to VIN from READY to the next rising edge.
      - Every whole-converter bench prints ``cpu_s_per_cycle``.
    * - 7
      - The benches add up to more converter cycles than CI can afford.
@@ -186,12 +185,13 @@ whole-converter runs. These are the cases that the circuits failed, numbered as 
      - P0's turn-on and the ring after a short code: the body diode conducts at ss_cold, and LX
        rings below −0.3 V.
      - Efficiency at ss_cold, charge into the substrate.
-     - P0's driver pulls its gate down through a device gated by LX (case 1 below), and the
-       damper is overdamped at about 450 Ω, so the ring after a body-diode turn-off stays above
-       −0.3 V.
+     - P0's driver pulls its gate down through a device gated by LX (case 1 below), so the held
+       cycles show no body-diode conduction. The ring after a body-diode turn-off at code 0 is
+       not fixed yet: a damper of about 450 Ω held it above −0.3 V in scratch runs, but was taken
+       out again (design notes, "LX ring at code 0").
      - Every whole-converter bench prints ``lx_peak_v``, ``lx_low_v`` and ``diode_ns``; project
-       rows ``diode_time_held`` (bench ``main``) and ``lx_low_code0`` (bench ``lx0``) at every
-       corner.
+       rows ``diode_time_held`` (bench ``main``) at every corner and ``lx_low_code0`` (bench
+       ``lx0``), pending.
    * - 16
      - The level shifter's pull-down has about 1 µA of margin at ss, 0 °C, 0.8 V, and the pump
        bench counted only VPUMP.
@@ -246,11 +246,10 @@ circuits as built.
        conduction in the held cycles.
    * - 2
      - Short t2 codes put about 1.8 V on N0.
-     - Held; the ring fixed
+     - Held, for the ring
      - N0 is an hv device, so 1.86 V at code 0 and 1.1 V is within its rating. The same case
-       rang LX to −0.43 V at tt, below the −0.3 V that the design review allows, until the
-       damper went from about 2 kΩ to about 450 Ω.
-     - Project row ``lx_low_code0`` (bench ``lx0``) at every corner.
+       rings LX to −0.43 V at tt, below the −0.3 V that the design review allows.
+     - Project row ``lx_low_code0`` (bench ``lx0``), pending.
    * - 3
      - The comparator gets no strobe until VPUMP is up.
      - Already handled, then improved
