@@ -339,10 +339,10 @@ landing (commit 4482593), main at tt stopped at its initial time point with trou
 substrate PNP, ctrl at tt at 0.548 s, eff's sample 1 at 0.626 s and sample 5 at 0.51 ms, and eff
 at ss_cold stopped at both tolerances, at 4.10 and 3.72 ms; eff at ff_hot and samples 2 to 4 ran.
 main_typ and control_power were left without a figure, so the run was stopped and the damper
-went back to about 2 kohm. With the 0 V start of 'Inconsistent start' the same damper gave lx0 a
-first step at every corner, but that start stopped main elsewhere. The wider damper puts more
-of LX's capacitance and a lower resistance on a node that the inconsistent start leaves at 0 V
-beside a charged VOUT; the start has to be mended before the damper can go in.
+went back to about 2 kohm. main's stop at its initial time point is the inconsistent start of
+'Inconsistent start'; why the wider damper brings it on was not looked at. With the 0 V start the
+same damper ran lx0 at every corner, but that start stopped main elsewhere, so the damper waits
+for a start that holds in every bench.
 
 ## The power-on release in a long time step
 
