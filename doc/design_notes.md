@@ -382,8 +382,12 @@ These stops are not mended yet (each row they leave without a figure is in `sign
   one rerun that finished (ss_cold, from code 63) stopped as well, and with eff's reruns ahead
   of them the others were heading the CI run past 110 minutes, against its limit of 120, so they
   were stopped and zcs runs each search once again.
-- net at tt stops on the rising clock edge of cycle 13, and lx0 at ss_cold 0.1 us into its run,
-  both with trouble named at the substrate PNP.
+- lx0 at ss_cold stops 0.1 us into its run, with trouble named at the substrate PNP (see
+  'Inconsistent start'). net at tt stopped on the rising clock edge of cycle 13 in the same way;
+  at `abstol=1e-13 vntol=1e-6 chgtol=1e-16` it ran its 20 cycles: 0.777 nW into C_DD, 48.7%,
+  code 24, 115.6 s of CPU a cycle against about 79 s at the default tolerances up to the stop
+  (scratch run of the last landing's decks with only that option changed), so the net bench now
+  runs at those tolerances.
 - The hold deck stopped at every corner in that run: it set two nodes of an older sequencer with
   `.ic`, which ngspice refuses. They are gone from its list, and a unit test now checks that
   every node it sets exists.
