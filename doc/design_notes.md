@@ -324,9 +324,9 @@ condition and the 1 ms step. lx0 at ss_cold therefore still stops on its first s
 
 Two short copies of those runs, cut after the stop, point at what to mend next (scratch runs):
 - main at tt with the 450 ohm damper of 'LX ring at code 0' and C_DD's initial condition stops
-  at its initial time point in 2 s of CPU. It gets past its first millisecond without the PNP,
-  with gmin at 1e-12, with a 1 ns print step (so a 10 ps first step), and with the PNP as one
-  device of 300 units' area in place of 300 units.
+  at its initial time point in 2 s of CPU. It gets past its start (0.3 ms and more before each
+  copy was stopped) without the PNP, with gmin at 1e-12, with a 1 ns print step (so a 10 ps
+  first step), and with the PNP as one device of 300 units' area in place of 300 units.
 - main at ff_hot with the 0 V start stops at 12.0 µs with trouble named at the t2 generator's
   node VR, also without the PNP, and with a 1 ms maximum step. Breakpoints from 10 to 20 µs, or
   the power-on aid's breakpoints begun at 5 µs instead of 20 µs, each carry it to 60 µs.
