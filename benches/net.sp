@@ -18,8 +18,8 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 * The tighter tolerances carry the rising clock edge of cycle 13, where the default ones
-* stopped with trouble named at the substrate PNP; they cost about 1.5 times the CPU time
-* (design notes, 'Runs that still stop').
+* stopped with trouble named at the substrate PNP; in a CI-time run they took 79 s of CPU a
+* cycle, as the default ones had up to the stop (design notes, 'Runs that still stop').
 option method=gear reltol=1e-4 itl4=100 klu abstol=1e-13 vntol=1e-6 chgtol=1e-16
 save v(CLK) v(LX) v(VIN) v(VOUT) v(VPUMP) i(lind) i(velec) i(vcdd) v(xdut.xhigh.g)
 + v(xdut.C_0) v(xdut.C_1) v(xdut.C_2) v(xdut.C_3) v(xdut.C_4) v(xdut.C_5)

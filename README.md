@@ -41,11 +41,12 @@ current.
 | P0's gate in every start-up cycle (project row pump_gate) | no missed cycle | none at any corner (`pump`) | met, schematic |
 | body-diode time and LX above VOUT in the held cycles (project rows diode_time_held, lx_peak_held) | at most 2 ns, at most 0.4 V | 0 ns at every corner, 0.25 V worst at ss_cold (`main`) | met, schematic |
 | lowest LX at code 0 and 1.1 V (project row lx_low_code0) | at least -0.3 V | -0.427 V at tt, -0.337 V at ff_hot; ss_cold stops (`lx0`) | open |
-| net power into C_DD with the control on VOUT (stretch row net_power) | above 0 | 0.78 nW at tt, 48.7%, from cold (`net`, scratch `signoff sim` run of commit e7203ea's decks with net at the tight tolerances) | met, schematic |
+| net power into C_DD with the control on VOUT (stretch row net_power) | above 0 | 0.78 nW at tt, 48.7%, from cold (`net`, CI-time run on commit 0d7b4ca) | met, schematic |
 | drawn core: mb_lshift, mb_doubler, mb_highside | DRC clean, LVS match | clean and matched (`make core`) | met, drawn |
 | tracking, model, logic and flow rows | see `signoff/pending` | | open |
 
-Each figure but net's is from the CI-time run of `signoff run` on commit 43a0e8d, on the schematic netlists,
+Each figure but net's is from the CI-time run of `signoff run` on commit 43a0e8d (the run on
+commit 0d7b4ca, which changed only the net bench, gave the same figures), on the schematic netlists,
 which include junction areas and estimated wire loads; the drawn blocks' rows and the DRC and LVS
 results are from `make core` in the same run. The whole-converter benches run the search logic
 as its RTL synthesised to XSPICE digital gates, and every other block on transistors. The drawn

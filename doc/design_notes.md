@@ -394,9 +394,10 @@ These stops are not mended yet (each row they leave without a figure is in `sign
 - lx0 at ss_cold stops 0.1 us into its run, with trouble named at the substrate PNP (see
   'Inconsistent start'). net at tt stopped on the rising clock edge of cycle 13 in the same way;
   at `abstol=1e-13 vntol=1e-6 chgtol=1e-16` it ran its 20 cycles: 0.777 nW into C_DD, 48.7%,
-  code 24, 115.6 s of CPU a cycle against about 79 s at the default tolerances up to the stop
-  (scratch run of the last landing's decks with only that option changed), so the net bench now
-  runs at those tolerances.
+  code 24 (scratch run of the last landing's decks with only that option changed, 115.6 s of CPU
+  a cycle on a loaded machine), so the net bench now runs at those tolerances. The CI-time run of
+  commit 0d7b4ca gave the same figures at 79.2 s a cycle, about what the default tolerances had
+  taken up to the stop.
 - The hold deck stopped at every corner in that run: it set two nodes of an older sequencer with
   `.ic`, which ngspice refuses. They are gone from its list, and a unit test now checks that
   every node it sets exists.
