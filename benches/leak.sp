@@ -21,7 +21,8 @@ xshift PH2 PH2H VCTL VMAX 0 mb_lshift
 xhigh LXS VOUT PH2H VPUMP VMAX P0OFF VCTL 0 mb_highside
 
 * P0 idle, LX at VEP/2, its driver and gate on VGATE, which stands for VMAX
-* Its leakage is read at LX, because VOUT also feeds the supply selector.
+* Its leakage is read at LX, because VOUT also feeds the supply selector. LX reaches only P0's
+* drain and gates here, so the DC current of vlx is P0's own drain current.
 vlx LX 0 {vep/2}
 vgate VGATE 0 {vgate}
 voutd VOUTD 0 {vdd}
@@ -56,7 +57,6 @@ reset
 op
 let const.i_gate_pa = 1e12*i(vlx)
 setplot const
-let ratio = i_cut_pa/i_gate_pa
-print vpump_v vpump_ratio i_cut_pa i_gate_pa ratio
+print vpump_v vpump_ratio i_cut_pa i_gate_pa
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the whole-converter benches, from the waveform file that the deck writes.
+"""Figures of the benches, from the waveform file that the deck writes (leak: from its log).
 
 Usage: measure.py BENCH [FILE]   (FILE defaults to $SIGNOFF_DIR/BENCH.dat)
 Bench conditions come from SIGNOFF_VDD and SIGNOFF_FCLK."""
@@ -305,7 +305,33 @@ def gate_misses(columns, vdd):
     return misses
 
 
+# a figure as the deck prints it
+PRINTED = r"^{name}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$"
+
+
+def printed(text, name):
+    """The last value that ngspice printed under a name."""
+    values = re.findall(PRINTED.format(name=re.escape(name)), text, re.M)
+    if not values:
+        raise wf.WaveformError(f"no {name} printed")
+    return float(values[-1])
+
+
+def leak_figures(text):
+    """P0's cut-off leakage over its leakage with the gate at VOUT.
+
+    Both are P0's drain current at LX and must flow from VOUT into LX. A reading that is zero or
+    negative is some other current, so it fails rather than making a small ratio."""
+    cut, gate = printed(text, "i_cut_pa"), printed(text, "i_gate_pa")
+    for name, value in (("i_cut_pa", cut), ("i_gate_pa", gate)):
+        if not value > 0:
+            raise wf.WaveformError(f"{name} = {value:g} pA: not a leakage from VOUT into LX")
+    return {"ratio": cut / gate}
+
+
 def run(bench, directory, files):
+    if bench == "leak":
+        return leak_figures(read_log(directory))
     vdd, fclk = condition("vdd"), condition("fclk")
     if bench == "pump":
         return {"gate_misses": gate_misses(wf.read_wrdata(files[0], PUMP_WAVES), vdd)}
@@ -333,7 +359,7 @@ def run(bench, directory, files):
     raise wf.WaveformError(f"no measurement for bench {bench}")
 
 
-FILES = {"pump": ["pump.dat"], "lx0": ["lx0.dat"], "main": ["main.dat"], "net": ["net.dat"], "track": ["track.dat"], "ctrl": []}
+FILES = {"leak": [], "pump": ["pump.dat"], "lx0": ["lx0.dat"], "main": ["main.dat"], "net": ["net.dat"], "track": ["track.dat"], "ctrl": []}
 
 # ctrl runs ten whole cycles from cold and writes no waveform
 CTRL_CYCLES = 10
@@ -341,7 +367,7 @@ CTRL_CYCLES = 10
 
 def main(argv):
     if len(argv) < 2 or argv[1] not in FILES:
-        print("usage: measure.py pump|lx0|main|net|track|ctrl [FILE ...]", file=sys.stderr)
+        print("usage: measure.py leak|pump|lx0|main|net|track|ctrl [FILE ...]", file=sys.stderr)
         return 2
     bench = argv[1]
     directory = os.environ.get("SIGNOFF_DIR", ".")
