@@ -8,7 +8,7 @@ VEP ?= 80m
 RELEC ?= 1meg
 L ?= 47u
 
-.PHONY: all search xlogic tables typ test unit logic-sim signoff corners core core-layout model logic datasheet clean
+.PHONY: all search xlogic tables typ test unit logic-sim signoff corners core core-layout core-netlists model logic datasheet clean
 
 all: search xlogic
 
@@ -55,8 +55,17 @@ CORE_BLOCKS = mb_lshift mb_doubler mb_highside
 SIGNOFF_FLAGS ?=
 
 # every block is signed off even after one fails, and make stops after the last
-core: core-layout
+core: core-netlists
 	status=0; for block in $(CORE_BLOCKS); do signoff run $(SIGNOFF_FLAGS) signoff/$$block.toml || status=1; done; exit $$status
+
+# the extracted netlists that the whole-design benches simulate: Magic's, with the parallel
+# fingers of each device merged
+core-netlists: core-layout
+	mkdir -p build/merged
+	for block in $(CORE_BLOCKS); do \
+	  signoff extract signoff/$$block.toml $$block || exit 1; \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
+	done
 
 # the faults planted in the block configurations redraw through this target
 core-layout:
