@@ -1020,3 +1020,47 @@ from code 22. Two hold runs of about 10 minutes each do not fit beside the two c
 Note that the hold deck does not show the open item on READY while SEARCH is high and LEN is
 low: that happens at a late power-on release, and the deck starts after it. In hold the logic
 sits unpowered, and the READY pulses it receives move no bit.
+
+## Leak bench: a reading that is not positive
+
+The crossed-corner table once showed a cut-off current of −63 pA at ff, 0.8 V, 60 °C, a ratio of
+−0.004 that met its maximum by its sign. That reading came from the bench that still took the
+whole VOUT current, selector included (see 'Leak bench read the selector too'). The bench has
+since read the current at LX, where the DUT's LX reaches only P0's drain and the gates of the
+driver's pull-down, so the DC current is P0's own drain current. At that crossing it now reads
++32.9 pA against 7.6 nA with the gate at VOUT, a ratio of 0.0043 (leak, `signoff sim --corner
+ff_hot --at vdd=0.8`, scratch run of this round). The ratio is now computed in
+`scripts/measure.py leak` from the two printed currents, and a current that is zero or negative
+fails the run instead of giving a small ratio (`tests/test_leak.py` keeps the −63 pA reading as
+its case). At ff, 0 °C, 1.1 V the ratio is still 0.87, as listed.
+
+## Runs that finish: attempts of this round
+
+Three changes to the converter fixture were tried against the stops of 'Runs that still stop'.
+Each ran as `signoff sim` of one bench at one corner on the landed blocks; none was kept.
+
+1. The substrate PNP as one device of 300 units' area at the default gmin (1e-12), in place of
+   300 units at gmin 1e-15. eff at ff_hot then passed its initial time point and stopped at
+   42 µs, with trouble named at the t2 generator's node VR; its rerun at the tight tolerances
+   ran, but C_DD lost 40 nA from the start (eff −1815%). The model's leakage does not scale with
+   its area factor, as 'Solver traps' in the tool notes had found for the a parameter.
+2. One device whose model currents and capacitances are 300 times a unit's and whose resistances
+   are a 300th, at the default gmin. A DC check of the PNP alone matched the 300 units: 0.137 nA
+   from VOUT at ff, bcs, 60 °C and 1.1 V against 0.135 nA, and the same forward current at
+   1.6 V. main at tt ran at 26.6 s of CPU a cycle (78.6%, code 22), against about 60 s with the
+   units. But eff at ff_hot stopped at its initial time point with trouble named at the PNP
+   (after singular-matrix warnings at xt1.xrt2, as before), main at ss_cold at 7.0 µs and main at
+   ff_hot at 0.548 s, both of which run with the units. A base resistance of 0 did not move the
+   first of these stops.
+3. With the second change, a start from an operating point with C_DD and C_IN held by `.ic` and
+   VCTL at 0 V, in place of `uic`. A copy of eff at ff_hot cut at 3 ms ran through its start and
+   first cycle (63.5 s of CPU). The full benches did not: main at ss_cold failed its operating
+   point, and main at ff_hot stopped at 12.04 µs, 2 µs after the VCTL ramp, as the 0 V start of
+   'Inconsistent start' had; during the operating point the rhigh devices of the t2 generator
+   were driven past their vmax, because its VOUT-side switches are on while VCTL is at 0 V.
+
+Breakpoints every 10 µs from 1 to 25 ms did not carry eff at ss_cold through the power-on
+release either: it stopped at 3.89 to 4.14 ms at both tolerances in each of these runs. The stop
+sits in the release itself, where PSENSE, PORB and PORN switch at picoamperes through a loop with
+positive feedback, so the next attempt belongs in the power-on reset's output stage rather than
+in the fixture.
