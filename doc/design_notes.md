@@ -1064,3 +1064,24 @@ release either: it stopped at 3.89 to 4.14 ms at both tolerances in each of thes
 sits in the release itself, where PSENSE, PORB and PORN switch at picoamperes through a loop with
 positive feedback, so the next attempt belongs in the power-on reset's output stage rather than
 in the fixture.
+
+## Drawn core in the converter benches
+
+Magic writes every drawn finger as its own device, so the extracted mb_highside holds 377 MOS
+devices where its schematic has 15, and P0 alone is 300. `make core` now also writes each drawn
+block's extraction with the parallel fingers merged (`layout/merge_fingers.py`, into
+`build/merged/`): fingers with the same gate, bulk, model and length between the same two nets
+become one device whose width, junction areas and perimeters are the sums and whose ng is the
+finger count, equal MIM units between the same plates become one instance with m, and every
+extracted capacitor stays. The highside comes to 15 devices, the doubler's 48 MIM units to four
+instances.
+
+With these netlists under `[[cell]]` layout and `extracted` keys, the leak bench at tt gave a
+ratio of 0.017 (0.019 on the schematic), and lx0 at tt ran at 55.8 s of CPU a cycle against
+51.4 s on the schematic, 1.09 times, with the same figures (−0.427 V). Both runs used the fixture
+of the first attempt in 'Runs that finish: attempts of this round'. On the landed fixture,
+main at tt with the drawn core stopped at its initial time point, with trouble named at the
+substrate PNP: the `uic` start gives C_DD its charge while VOUT's other nodes, the extracted
+capacitors' among them, start at 0 V, the inconsistent start of 'Inconsistent start'. So the
+keys are not in `signoff/mainboost.toml` yet, and the converter benches still run the
+schematics. The start must be made consistent first.
