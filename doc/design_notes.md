@@ -1036,7 +1036,7 @@ its case). At ff, 0 °C, 1.1 V the ratio is still 0.87, as listed.
 
 ## Runs that finish: attempts of this round
 
-Three changes to the converter fixture were tried against the stops of 'Runs that still stop'.
+Four changes to the converter fixture were tried against the stops of 'Runs that still stop'.
 Each ran as `signoff sim` of one bench at one corner on the landed blocks; none was kept.
 
 1. The substrate PNP as one device of 300 units' area at the default gmin (1e-12), in place of
@@ -1059,8 +1059,17 @@ Each ran as `signoff sim` of one bench at one corner on the landed blocks; none 
    'Inconsistent start' had; during the operating point the rhigh devices of the t2 generator
    were driven past their vmax, because its VOUT-side switches are on while VCTL is at 0 V.
 
+4. On the landed PNP (300 units at gmin 1e-15) and with the drawn core of 'Drawn core in the
+   converter benches', the 0 V start of 'Inconsistent start' (C_DD charged by a current over the
+   first 10 µs), with the power-on aid's breakpoints begun at 5 µs and further breakpoints every
+   10 µs from 1 to 25 ms, and the 1 ms maximum step. main at tt ran (78.7%, code 22, 29.4 s of
+   CPU a cycle), and eff at ff_hot ran at the default tolerances for the first time: 52.8% on
+   the extracted core, code 32, 30.7 s a cycle. But main at ss_cold stopped at 20.33 ms, at the
+   power-on release, and main at ff_hot at 1.407 s, in its 18th cycle, both with trouble named
+   at the PNP; eff at ss_cold stopped as well. On the landed start main runs at both corners.
+
 Breakpoints every 10 µs from 1 to 25 ms did not carry eff at ss_cold through the power-on
-release either: it stopped at 3.89 to 4.14 ms at both tolerances in each of these runs. The stop
+release either: it stopped at 3.89 to 4.14 ms at both tolerances in the runs that reached it. The stop
 sits in the release itself, where PSENSE, PORB and PORN switch at picoamperes through a loop with
 positive feedback, so the next attempt belongs in the power-on reset's output stage rather than
 in the fixture.
