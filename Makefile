@@ -76,7 +76,13 @@ core-layout:
 corners: xlogic
 	$(PYTHON) scripts/corners.py
 
-model logic datasheet:
+# the search logic: its RTL bench, its reset test and the kit's OpenROAD flow (routed in build/flow)
+logic: logic-sim
+	iverilog -g2012 -o build/logic/reset.vvp rtl/zcs_search.sv rtl/tb_zcs_reset.sv
+	vvp -n build/logic/reset.vvp
+	$(PYTHON) scripts/flow.py
+
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
