@@ -1,4 +1,4 @@
-mb_highside testbench: P0's gate through one t2 at the main point, LX driven by the inductor
+mb_highside testbench: P0's gate through one t2 at the main point, and a turn-off with no current
 .include cells/mb_highside.sp
 
 vout VOUT 0 {vdd}
@@ -28,7 +28,25 @@ xdut LX VOUT PH2H VPUMP VMAX P0OFF VCTL 0 mb_highside
 xsqn sq P0OFF 0 0 sg13_hv_nmos w=1u l=0.45u
 xsqp sq P0OFF VCTL VCTL sg13_hv_pmos w=2u l=0.4u
 
+* second copy: P0 turned off with no current left in the inductor
+* There is no N0, and the inductor holds lx_zero at VOUT, so the step at turn-off is P0's gate charge
+* on the 5 pF alone. N0's drain would add capacitance and make the step look smaller.
+vpump_zero pump_zero0 0 {1.9*vdd}
+rpump_zero pump_zero0 vpump_zero 1k
+rind_zero VOUT lr_zero 2
+lind_zero lr_zero lx_zero 47u
+clx_zero lx_zero 0 5p
+.param zero_release=1.102u
+vph_zero ph_zero0 0 pulse({1.9*vdd} 0 100n 2n 2n {zero_release-102n} 10u)
+rph_zero ph_zero0 ph_zero1 1k
+xphn_zero ph2h_zero ph_zero1 0 0 sg13_hv_nmos w=2u l=0.45u
+xphp_zero ph2h_zero ph_zero1 vmax_zero vmax_zero sg13_hv_pmos w=4u l=0.4u
+xdut_zero lx_zero VOUT ph2h_zero vpump_zero vmax_zero p0off_zero VCTL 0 mb_highside
+xsqn_zero sq_zero p0off_zero 0 0 sg13_hv_nmos w=1u l=0.45u
+xsqp_zero sq_zero p0off_zero VCTL VCTL sg13_hv_pmos w=2u l=0.4u
+
 .csparam supply={vdd}
+.csparam t_zero_release={zero_release}
 
 .control
 set num_threads=1
@@ -44,6 +62,7 @@ if t_lx > 0
   meas tran t_on when v(xdut.G)=$&gate_on fall=1 from=2.6u
 end
 meas tran t_release when v(PH2H)=$&supply fall=1 from=2.6u
+let half = supply/2
 if t_lx < 0 or t_on < 0 or t_release < 0
   let failed = 1
   echo "LX never reached VOUT, or P0's gate never fell below VOUT - 0.5 V, or PH2H never fell"
@@ -56,7 +75,6 @@ else
   meas tran p0off_end find v(P0OFF) at=$&t_end
   let t_gate_off = -1
   let t_p0off = -1
-  let half = supply/2
   meas tran t_gate_off when v(xdut.G)=$&supply rise=1 from=$&t_release
   meas tran t_p0off when v(P0OFF)=$&half rise=1 from=$&t_release
   let lx_over_mv = 1e3*(lx_peak - supply)
@@ -74,6 +92,25 @@ else
   else
     echo "P0's gate did not return to VOUT, or P0OFF did not rise, after PH2H fell"
   end
+end
+
+* LX step at turn-off with no current: LX 5 ns after P0OFF rises, against LX as PH2H starts to fall
+let lx_zero_before = -1
+let t_zero_p0off = -1
+meas tran lx_zero_before find v(lx_zero) at=$&t_zero_release
+meas tran t_zero_p0off when v(p0off_zero)=$&half rise=1 from=$&t_zero_release
+if lx_zero_before > 0 and t_zero_p0off > t_zero_release
+  let t_zero_sample = t_zero_p0off + 5n
+  let lx_zero_after = -1
+  meas tran lx_zero_after find v(lx_zero) at=$&t_zero_sample
+  if lx_zero_after > 0
+    let lx_step_mv = 1e3*(lx_zero_after - lx_zero_before)
+    print lx_step_mv
+  else
+    echo "LX was not read 5 ns after P0OFF in the copy without current"
+  end
+else
+  echo "LX was not read before PH2H fell, or P0OFF did not rise after it, in the copy without current"
 end
 .endc
 .end

@@ -29,19 +29,29 @@ xpd2 x LX VSS VSS sg13_hv_nmos w=240u l=0.45u ng=24
 * keeper: holds P0 off while armed and LX stays low (no input), a few uA only during t2
 xkeep G VSS VMAX VMAX sg13_hv_pmos w=0.5u l=10u
 
+* gate charge cancel, VMAX domain
+* As P0's gate rises it puts 0.5 to 1 pC onto LX through its gate-drain capacitance, and the
+* comparator would read that step as current. kick falls by VMAX at the same time, so the MIM takes
+* about the same charge back out of LX. The MIM (0.39 pF) is sized on the extracted block, whose P0
+* couples only 50 to 65% of the schematic's charge, and leaves a step within 25 mV at every corner.
+* n: as wide as p, because kick's fall sets P0OFF's delay
+* p: turn-on edge only, while LX is still rising
+xkn kick G VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1
+xkp kick G VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1
+xck kick LX cap_cmim w=16.1u l=16.1u
+
 * P0OFF sense, VCTL domain
-* Trips below VCTL/2, as P0 turns off, so STROBE follows the turn-off closely and also works
-* from cold while VMAX is only VOUT.
-xs1n s1 G VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xs1p s1 G VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xs2n P0OFF s1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xs2p P0OFF s1 VCTL VCTL sg13_hv_pmos w=2u l=0.4u ng=1
+* We take it from kick, not from G, so STROBE never comes before the cancelling edge. It trips
+* only after most of kick's fall, and works from cold while VMAX is only VOUT.
+* p: wide for the rising edge at ss_cold, where VCTL is barely above its threshold
+xsn P0OFF kick VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xsp P0OFF kick VCTL VCTL sg13_hv_pmos w=4u l=0.4u ng=1
 
 * wire load estimate
 cw1 a1b VSS 5f
 cw2 A1 VSS 50f
 cw3 G VSS 200f
 cw4 x VSS 50f
-cw5 s1 VSS 2f
+cw5 kick VSS 20f
 cw6 VMAX VSS 50f
 .ends mb_highside

@@ -468,6 +468,10 @@ def draw_doubler(kit):
 
 # mb_highside
 
+# side of the gate charge cancel MIM, um, as xck in the schematic
+CANCEL_SIDE = 16.1
+
+
 def draw_highside(kit):
     block = Block(kit, "mb_highside")
 
@@ -502,7 +506,7 @@ def draw_highside(kit):
 
     # driver beside P0, in columns: nmos row from y = 0, pmos row from yp, tracks between them
     yp = 16.9
-    names = ["LX", "A1", "a1b", "PH2H", "G", "s1", "VOUT", "VPUMP", "VSS"]
+    names = ["LX", "A1", "a1b", "PH2H", "G", "kick", "VOUT", "VPUMP", "VSS"]
     tracks = {net: 10.6 + 0.7 * n for n, net in enumerate(names)}
     specs = [((120, 0.45, 12), (200, 0.4, 20)),  # xpd1, xpu
              ((240, 0.45, 24), None),  # xpd2
@@ -511,20 +515,20 @@ def draw_highside(kit):
              ((4, 0.45, 1), (4, 0.4, 1)),  # xa1n, xa1p
              (None, (40, 0.4, 4)),  # xsa
              (None, (40, 0.4, 4)),  # xsb
-             ((2, 0.45, 1), (1, 0.4, 1)),  # xs1n, xs1p
-             ((1, 0.45, 1), (2, 0.4, 1))]  # xs2n, xs2p
+             ((8, 0.45, 1), (8, 0.4, 1)),  # xkn, xkp
+             ((1, 0.45, 1), (4, 0.4, 1))]  # xsn, xsp
     # the VCTL well of the P0OFF sense stands 1.8 um clear of the VMAX well
-    gaps = [1.2] * 6 + [4.2, 1.2, 0]
+    gaps = [1.2] * 7 + [4.2, 0]
     start = outer[2] + 4.0
     places = pack(kit, [(n, p, 1) for n, p in specs], start, gaps)
     columns = [Column(block, x, n, p, yp, shared_gate=bool(n and p)) for x, (n, p) in zip(places, specs)]
-    pull, lower, keeper, arm2, arm1, select_a, select_b, sense1, sense2 = columns
+    pull, lower, keeper, arm2, arm1, select_a, select_b, cancel, sense = columns
 
     # rails: VSS below, VMAX and VCTL above; the series pull-down's upper device goes to node x instead
     low = (-1.5, -0.9)
     high = (max(c.p.y1 for c in columns if c.p) + 0.9, max(c.p.y1 for c in columns if c.p) + 1.5)
-    split = (select_b.x1 + sense1.x0) / 2
-    x_left, x_right = start - 0.6, sense2.x1 + 0.6
+    split = (cancel.x1 + sense.x0) / 2
+    x_left, x_right = start - 0.6, sense.x1 + 0.6
     block.tap("p", x_left, low[0], x_right, low[1])
     block.box(METAL1, outer[2] - 0.8, low[0], x_left, low[1])
     rails(block, [(x_left, split - 1.6, "VMAX", "n", 1), (split + 1.6, x_right, "VCTL", "n", 1)], low, high, yp)
@@ -547,13 +551,13 @@ def draw_highside(kit):
              "PH2H": [block.gate_to(arm1.n, tracks["PH2H"])],
              "VOUT": [block.gate_to(select_a.p, tracks["VOUT"])],
              "VPUMP": [block.gate_to(select_b.p, tracks["VPUMP"])],
-             "G": [block.gate_to(sense1.n, tracks["G"])],
-             "s1": [block.gate_to(sense2.n, tracks["s1"])]}
+             "G": [block.gate_to(cancel.n, tracks["G"])],
+             "kick": [block.gate_to(sense.n, tracks["kick"])]}
 
     # one-sided columns bring their drains down to their track
     for column, net in ((keeper, "G"), (select_a, "VPUMP"), (select_b, "VOUT")):
         block.vline(METAL2, column.xd, column.p.middle, tracks[net], 0.3)
-    drivers = {"A1": [arm2.xd], "a1b": [arm1.xd], "G": [pull.xd, keeper.xd], "s1": [sense1.xd], "VPUMP": [select_a.xd],
+    drivers = {"A1": [arm2.xd], "a1b": [arm1.xd], "G": [pull.xd, keeper.xd], "kick": [cancel.xd], "VPUMP": [select_a.xd],
                "VOUT": [select_b.xd]}
 
     # P0's gate, drain and source come in from the left: G on Metal3, LX on Metal2, VOUT on Metal3 from the n+ ring
@@ -587,13 +591,24 @@ def draw_highside(kit):
     block.via(vss_x, outer[1] + 0.4, 1, 5)
     block.vline(METAL5, vss_x, plate[3] - 1, outer[1] + 0.4, 2.0)
 
+    # gate charge cancel MIM over P0's top corner: kick on the top plate (TopMetal1), LX on the bottom
+    # plate (Metal5). kick comes in above the VMAX rail, clear of the store's TopMetal1 riser.
+    side = CANCEL_SIDE
+    cancel_plate = block.mim_array(entry + 1.0 - side - 0.6, outer[3] - side - 0.6, 1, 1, side)
+    block.via(entry, tracks["LX"], 2, 5)
+    block.vline(METAL5, entry, tracks["LX"], cancel_plate[1] + 1, 2.0)
+    kick_x, kick_y = cancel.xd, cancel_plate[3] - 1.5
+    block.via(kick_x, tracks["kick"], 1, 6)
+    block.vline(TOPMETAL1, kick_x, tracks["kick"], kick_y, 1.64)
+    block.hline(TOPMETAL1, cancel_plate[2] - 1, kick_x, kick_y, 1.64)
+
     # ports
     block.label(METAL2, "LX", lx_x, p0[1].y0 + 2.5)
     block.label(METAL1, "VOUT", inner[0] + 0.4, (inner[1] + inner[3]) / 2)
     block.label(METAL1, "PH2H", gates["PH2H"][0] - 1.0, tracks["PH2H"])
     block.label(METAL1, "VPUMP", gates["VPUMP"][0], tracks["VPUMP"])
     block.label(METAL1, "VMAX", x_left + 0.5, sum(high) / 2)
-    block.label(METAL2, "P0OFF", sense2.xd, (sense2.n.y1 + sense2.p.y0) / 2)
+    block.label(METAL2, "P0OFF", sense.xd, (sense.n.y1 + sense.p.y0) / 2)
     block.label(METAL1, "VCTL", x_right - 0.5, sum(high) / 2)
     block.label(METAL1, "VSS", x_right - 0.5, sum(low) / 2)
     return block
