@@ -1,4 +1,4 @@
-mb_t2gen testbench: t2 span, code 32 and its tracking of 1/(VOUT - VIN)
+mb_t2gen testbench: t2 at every code, its largest step and its tracking of 1/(VOUT - VIN)
 .include cells/mb_t2gen.sp
 
 * VOUT through its source impedance, VCTL tied to it
@@ -33,20 +33,22 @@ cdone done 0 10f
 
 .control
 set num_threads=1
+save v(go) v(done) vsup#branch
 
-* runs: code and supply
-let codes = vector(5)
-let supplies = vector(5)
-let codes[1] = 63
-let codes[2] = 32
-let codes[3] = 32
-let codes[4] = 32
-let supplies[0] = vnom
-let supplies[1] = vnom
-let supplies[2] = vnom
-let supplies[3] = 0.8
-let supplies[4] = 1.1
-let t2 = vector(5)
+* runs: every code at the run's supply, then code 32 at both supply ends
+let nrun = 66
+let codes = vector(nrun)
+let supplies = vector(nrun)
+let n = 0
+while n < 64
+  let supplies[n] = vnom
+  let n = n + 1
+end
+let codes[64] = 32
+let codes[65] = 32
+let supplies[64] = 0.8
+let supplies[65] = 1.1
+let t2 = vector(nrun)
 let nfail = 0
 let charge = 0
 let idle = 0
@@ -54,7 +56,7 @@ let n = 0
 let bit = 0
 let level = 0
 
-while n < 5
+while n < nrun
   let level = supplies[n]
   alter vsup dc=$&level
   alter vdrv dc=$&level
@@ -69,7 +71,8 @@ while n < 5
     let k = k + 1
   end
 
-  tran 2n 3.2u
+* At a 2 ns step the trip left the solver with no converging point in about one run in 200.
+  tran 1n 3.2u
   let half = level/2
   let tgo = -1
   let tdone = -1
@@ -81,10 +84,17 @@ while n < 5
   else
     let const.t2[n] = tdone - tgo
   end
-  if n = 2
+  if n = 32
+    let q = 1
     meas tran q integ i(vsup) from=0 to=3.2u
-    let const.charge = -q
+    if q > 0
+      let const.nfail = const.nfail + 1
+      echo "missed charge measurement"
+    else
+      let const.charge = -q
+    end
   end
+  destroy $curplot
   let n = n + 1
 end
 
@@ -94,22 +104,55 @@ alter vdrv dc=$&vnom
 alter @vgo[pulse] = [ $&vnom $&vnom 0 1n 1n 1 2 ]
 option gmin=1e-15
 tran 20u 3m 0 20u uic
+let idle = 1
 meas tran idle avg i(vsup) from=2m to=3m
-let const.idle = idle
+if idle > 0
+  let const.nfail = const.nfail + 1
+  echo "missed idle measurement"
+else
+  let const.idle = idle
+end
 
 setplot const
 if nfail = 0
   let t2_min_ns = t2[0]*1e9
-  let t2_max_ns = t2[1]*1e9
-  let t2_mid_ns = t2[2]*1e9
-  let t2_mid_08_ns = t2[3]*1e9
-  let t2_mid_11_ns = t2[4]*1e9
-  let track_err_pct = 100*((t2[4]/t2[3])/((0.8 - 0.04)/(1.1 - 0.04)) - 1)
+  let t2_max_ns = t2[63]*1e9
+  let t2_mid_ns = t2[32]*1e9
+  let t2_mid_08_ns = t2[64]*1e9
+  let t2_mid_11_ns = t2[65]*1e9
+  let track_err_pct = 100*((t2[65]/t2[64])/((0.8 - 0.04)/(1.1 - 0.04)) - 1)
   let energy_pj = charge*vnom*1e12
   let idle_pa = -idle*1e12
   let power_pw = energy_pj*12.8 + idle_pa*vnom
   print t2_min_ns t2_max_ns t2_mid_ns t2_mid_08_ns t2_mid_11_ns track_err_pct
   print energy_pj idle_pa power_pw
+
+* steps that bound any t2 from 40 to 300 ns
+  let t2_step_ratio = 0
+  let n = 0
+  while n < 63
+    let short = t2[n]
+    let long = t2[n + 1]
+    if short > long
+      let short = t2[n + 1]
+      let long = t2[n]
+    end
+    if long > 40e-9 and short < 300e-9
+      let ratio = long/short
+      if ratio > t2_step_ratio
+        let t2_step_ratio = ratio
+      end
+    end
+    let n = n + 1
+  end
+  print t2_step_ratio
+
+  let n = 0
+  while n < 64
+    let ns = t2[n]*1e9
+    echo "code $&n: $&ns ns"
+    let n = n + 1
+  end
 else
   echo "t2 bench: $&nfail measurements missed, no figures printed"
 end

@@ -30,40 +30,43 @@ xru7 RUN RUNB VCTL VCTL sg13_hv_pmos w=2u l=0.4u
 xsr VR RUNB VOUT VOUT sg13_lv_pmos w=2u l=0.5u
 xsd VD RUNB VOUT VOUT sg13_lv_pmos w=1u l=0.5u
 
-* ramp resistor, fine code C_0..C_2 in 6.5% steps of R0
-xrf0 VR rf1 VSS rhigh w=0.5u l=19.12u
-xrf1 rf1 rf2 VSS rhigh w=0.5u l=38.24u
-xrf2 rf2 rtop VSS rhigh w=0.5u l=76.47u
-xr0 rtop RAMP VSS rhigh w=0.5u l=294.12u
+* ramp resistor, fine code C_0..C_2 in 8% steps of R0
+xrf0 VR rf1 VSS rhigh w=0.5u l=17.55u
+xrf1 rf1 rf2 VSS rhigh w=0.5u l=35.11u
+xrf2 rf2 rtop VSS rhigh w=0.5u l=70.22u
+xr0 rtop RAMP VSS rhigh w=0.5u l=219.4u
 xsf0 VR C_0 rf1 VOUT sg13_lv_pmos w=2u l=0.13u
 xsf1 rf1 C_1 rf2 VOUT sg13_lv_pmos w=2u l=0.13u
 xsf2 rf2 C_2 rtop VOUT sg13_lv_pmos w=2u l=0.13u
 * Each fine segment is shunted by a capacitor of about equal RC, so VR's step divides onto R0's
 * own capacitance at rtop at once. Without them rtop charges through the open segments, and with
-* a 1.7 Mohm R0 code 7 started 20 ns late, which made the carries non-monotonic.
-xcf0 VR rf1 cap_cmim w=17.35u l=17.35u
-xcf1 rf1 rf2 cap_cmim w=11.97u l=11.97u
-xcf2 rf2 rtop cap_cmim w=7.33u l=7.33u
+* a 1.7 Mohm R0 code 7 started 20 ns late, which made the carries non-monotonic. The capacitors
+* scale as R0 L0 / R_segment, and the early ramp current stays within 3% of the final one.
+xcf0 VR rf1 cap_cmim w=13.5u l=13.5u
+xcf1 rf1 rf2 cap_cmim w=9.31u l=9.31u
+xcf2 rf2 rtop cap_cmim w=5.7u l=5.7u
 
 * ramp capacitor, coarse code C_3..C_5 as a thermometer of 7 units
-* About 200 fF with the detector input and R0's end, then 2.2x, then 1.48x a unit
-xcb RAMP VSS cap_cmim w=8.56u l=8.56u
-xcu1 RAMP cu1 cap_cmim w=12.65u l=12.65u
-xcu2 RAMP cu2 cap_cmim w=11.87u l=11.87u
-xcu3 RAMP cu3 cap_cmim w=14.44u l=14.44u
-xcu4 RAMP cu4 cap_cmim w=17.56u l=17.56u
-xcu5 RAMP cu5 cap_cmim w=21.36u l=21.36u
-xcu6 RAMP cu6 cap_cmim w=25.99u l=25.99u
-xcu7 RAMP cu7 cap_cmim w=31.62u l=31.62u
+* Every coarse step is 1.64x, one fine step above the 1.56x fine span, so t2 grows in even steps
+* of 5 to 8% across the carries. The base is about 172 fF with the detector input, R0's end and
+* the open switches (59 fF of it parasitic, from the ramp slopes of codes 0, 8 and 16).
+xcb RAMP VSS cap_cmim w=8.63u l=8.63u
+xcu1 RAMP cu1 cap_cmim w=8.51u l=8.51u
+xcu2 RAMP cu2 cap_cmim w=10.92u l=10.92u
+xcu3 RAMP cu3 cap_cmim w=14.0u l=14.0u
+xcu4 RAMP cu4 cap_cmim w=17.94u l=17.94u
+xcu5 RAMP cu5 cap_cmim w=22.99u l=22.99u
+xcu6 RAMP cu6 cap_cmim w=29.45u l=29.45u
+xcu7 RAMP cu7 cap_cmim w=37.73u l=37.73u
 * The gates stay static, because switching them with RUN kicked the ramp by several mV.
-* ron x C is about 3.5 ns for every unit at 0.8 V and ss, 0 C.
-xsu1 cu1 T1 VSS VSS sg13_hv_nmos w=1.9u l=0.45u
-xsu2 cu2 T2 VSS VSS sg13_hv_nmos w=1.7u l=0.45u
-xsu3 cu3 T3 VSS VSS sg13_hv_nmos w=2.5u l=0.45u
-xsu4 cu4 T4 VSS VSS sg13_hv_nmos w=3.7u l=0.45u
-xsu5 cu5 T5 VSS VSS sg13_hv_nmos w=5.5u l=0.45u
-xsu6 cu6 T6 VSS VSS sg13_hv_nmos w=8.1u l=0.45u ng=2
-xsu7 cu7 T7 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2
+* Widths follow the units at 8 um/pF, so ron x C is about 3.5 ns for each at 0.8 V and ss, 0 C.
+xsu1 cu1 T1 VSS VSS sg13_hv_nmos w=0.9u l=0.45u
+xsu2 cu2 T2 VSS VSS sg13_hv_nmos w=1.4u l=0.45u
+xsu3 cu3 T3 VSS VSS sg13_hv_nmos w=2.4u l=0.45u
+xsu4 cu4 T4 VSS VSS sg13_hv_nmos w=3.9u l=0.45u
+xsu5 cu5 T5 VSS VSS sg13_hv_nmos w=6.4u l=0.45u
+xsu6 cu6 T6 VSS VSS sg13_hv_nmos w=10.4u l=0.45u ng=2
+xsu7 cu7 T7 VSS VSS sg13_hv_nmos w=17.1u l=0.45u ng=2
 xrst RAMP RUNB VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * thermometer decode, Tk high when C_5..C_3 >= k
@@ -117,18 +120,25 @@ xi7n T7 t7b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xi7p T7 t7b VCTL VCTL sg13_hv_pmos w=1u l=0.4u
 
 * detector
-* The pair is 3:1 and the mirror 1:3, so the output turns when the two pmos currents stand at
+* The pair is 9:1 and the mirror 1:1, so the output turns when the two pmos currents stand at
 * 1:9, at n kT/q ln 9 above VSS (about 85 mV at 27 C). Weak inversion makes that independent
 * of VOUT and of the tail current, and it rises with temperature as rhigh falls. The wells sit
 * at VOUT so the tail's start-up does not couple through them into the ramp.
+* A 3:1 pair into a 1:3 mirror leaves A at a quarter of the tail at the trip, where it follows
+* the ramp slowly and adds 10 to 30 ns at ss_cold. The 9:1 pair runs A at half the tail.
 xrt VD TAIL VSS rhigh w=0.5u l=147.06u
 xm1 A RAMP TAIL VOUT sg13_lv_pmos w=12u l=0.25u ng=2
-xm2 OUT VSS TAIL VOUT sg13_lv_pmos w=4u l=0.25u
-xn1 A A VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-xn2 OUT A VSS VSS sg13_lv_nmos w=1.5u l=0.5u
+xm2 OUT VSS TAIL VOUT sg13_lv_pmos w=1.33u l=0.25u
+xn1 A A VSS VSS sg13_lv_nmos w=1u l=0.5u
+xn2 OUT A VSS VSS sg13_lv_nmos w=1u l=0.5u
 xou OUT RUNB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* RUN's edge lifts A at the start. Otherwise OUT rises with the tail before the mirror is on,
+* and the short codes trip on that race, which put codes 0 to 7 at ss_cold within 33 to 38 ns
+* and code 8 at 90 ns.
+xck RUN A cap_cmim w=2u l=2u
 
 * second stage into the VOUT domain, TRIPB idles high with no current
+* xen stays above xn3. With xn3 on top the idle current at ss_cold rose by a tenth.
 xrl VOUT TRIPB VSS rhigh w=0.5u l=367.65u
 xen TRIPB RUN tr1 VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xn3 tr1 OUT VSS VSS sg13_lv_nmos w=0.75u l=0.5u
