@@ -2,10 +2,10 @@ mainboost cold: header and t2 latches from VCTL = 0 V, three ramp rates and a br
 .include cells/mb_header.sp
 .include cells/mb_latch6.sp
 
-* D from the unpowered search logic, SEARCH and CLK low, each through 100 kohm
+* D from the unpowered search logic, SEARCH and READY low, each through 100 kohm
 vctl VCTL 0 pwl(0 0 10u {vdd})
 rsearch SEARCH 0 100k
-rclk CLK 0 100k
+rready READY 0 100k
 rd0 D_0 0 100k
 rd1 D_1 0 100k
 rd2 D_2 0 100k
@@ -13,7 +13,7 @@ rd3 D_3 0 100k
 rd4 D_4 0 100k
 rd5 D_5 0 100k
 
-xhead SEARCH CLK VCTL VDDL RSTN LEN PORN 0 mb_header
+xhead SEARCH READY VCTL VDDL RSTN LEN PORN 0 mb_header
 xlatch D_0 D_1 D_2 D_3 D_4 D_5 LEN PORN C_0 C_1 C_2 C_3 C_4 C_5 VCTL 0 mb_latch6
 
 * t2gen switch gates
@@ -34,7 +34,7 @@ cw6 D_2 0 5f
 cw7 D_3 0 5f
 cw8 D_4 0 5f
 cw9 D_5 0 5f
-cw10 CLK 0 10f
+cw10 READY 0 10f
 cw11 SEARCH 0 10f
 
 * half of VCTL, the logic threshold for PORN and the code bits

@@ -42,7 +42,7 @@ rup up0 up1 50
 tup up1 0 UP 0 z0=50 td=100n
 rload UP 0 50
 
-xhead SEARCH CLK VCTL VDDL RSTN LEN PORN 0 mb_header
+xhead SEARCH READY VCTL VDDL RSTN LEN PORN 0 mb_header
 xsearch READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL 0 mb_search
 xlatch D_0 D_1 D_2 D_3 D_4 D_5 LEN PORN C_0 C_1 C_2 C_3 C_4 C_5 VCTL 0 mb_latch6
 

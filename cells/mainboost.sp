@@ -17,7 +17,7 @@ xt2 T2GO T2DONE C_0 C_1 C_2 C_3 C_4 C_5 VOUT VCTL VSS mb_t2gen
 
 * zero-current search, but for its logic
 xcmp LX VOUT STROBE LEN UP READY LXHI VCTL VSS mb_zcscmp
-xhead SEARCH CLK VCTL VDDL RSTN LEN PORN VSS mb_header
+xhead SEARCH READY VCTL VDDL RSTN LEN PORN VSS mb_header
 xlatch D_0 D_1 D_2 D_3 D_4 D_5 LEN PORN C_0 C_1 C_2 C_3 C_4 C_5 VCTL VSS mb_latch6
 
 * wire load estimate, top-level routes

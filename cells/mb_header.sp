@@ -1,5 +1,5 @@
 * mb_header: search logic supply, its reset, latch enable and power-on reset
-.subckt mb_header SEARCH CLK VCTL VDDL RSTN LEN PORN VSS
+.subckt mb_header SEARCH READY VCTL VDDL RSTN LEN PORN VSS
 
 * unit hv gates: n 0.5u/0.45u, p 1u/0.4u, static CMOS, leakage only
 
@@ -51,61 +51,33 @@ xpi2 PREL PSENSE VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 * long devices soften PORB's edge, which ngspice follows more readily
 xpi3 PORB PREL VCTL VCTL sg13_hv_pmos w=0.5u l=2u ng=1
 xpi4 PORB PREL VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1
-* PORN drives seven latches and the synchroniser
+* PORN drives the latches and the LEN gate
 xpo1 PORN PORB VCTL VCTL sg13_hv_pmos w=2u l=0.4u ng=1
 xpo2 PORN PORB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* SEARCH synchroniser
-* Master and slave of a falling-edge flip-flop whose D is 0, both set by SEARCH and
-* cleared by PORN. SYNC rises with SEARCH and falls at the first falling CLK edge after
-* SEARCH has fallen. The term SYNC.MASTER keeps the slave free of a glitch while CLK and
-* CLKB cross.
-xck1 CLKB CLK VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xck2 CLKB CLK VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-
-* MASTERB = not(PORN and (SEARCH or MASTER and CLKB))
-xmn1 MASTERB PORN MN1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmn2 MN1 SEARCH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmn3 MN1 MASTER MN2 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmn4 MN2 CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmp1 MASTERB PORN VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xmp2 MP1 SEARCH VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xmp3 MASTERB MASTER MP1 VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xmp4 MASTERB CLKB MP1 VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xmi1 MASTER MASTERB VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xmi2 MASTER MASTERB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-
-* SYNCB = not(PORN and (SEARCH or CLKB and MASTER or SYNC and (CLK or MASTER)))
-xsn1 SYNCB PORN SN1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xsn2 SN1 SEARCH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xsn3 SN1 CLKB SN2 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xsn4 SN2 MASTER VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xsn5 SN1 SYNC SN3 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xsn6 SN3 CLK VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xsn7 SN3 MASTER VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xsp1 SYNCB PORN VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xsp2 SP1 SEARCH VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xsp3 SP2 CLKB SP1 VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xsp4 SP2 MASTER SP1 VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xsp5 SYNCB SYNC SP2 VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xsp6 SP3 CLK SP2 VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xsp7 SYNCB MASTER SP3 VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xsi1 SYNC SYNCB VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
-xsi2 SYNC SYNCB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-
-* LEN = SYNC and RSTN
-xln1 LENB SYNC LN1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xln2 LN1 RSTN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xlp1 LENB SYNC VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
+* latch enable
+* LEN = PORN and RSTN and (SEARCH or LEN and READY). LEN falls with SEARCH, but a READY pulse
+* that has already begun holds it until READY falls, so the latches take the decision that
+* pulse started and none after it, whatever the clock phase. Both terms are on together
+* while SEARCH falls during READY, so LEN does not glitch there.
+xln1 LENB PORN LN1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xln2 LN1 RSTN LN2 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xln3 LN2 SEARCH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xln4 LN2 LEN LN3 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xln5 LN3 READY VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xlp1 LENB PORN VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
 xlp2 LENB RSTN VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
+xlp3 LENB SEARCH LP1 VCTL sg13_hv_pmos w=1u l=0.4u ng=1
+xlp4 LP1 LEN VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
+xlp5 LP1 READY VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
 * LEN also enables the comparator across the top level
 xli1 LEN LENB VCTL VCTL sg13_hv_pmos w=2u l=0.4u ng=1
 xli2 LEN LENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* header gate, OFF = not(SYNC or LEN), so the header turns off only after LEN has fallen
-xon1 OFF SYNC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* header gate, OFF = not(SEARCH or LEN), so the header turns off only after LEN has fallen
+xon1 OFF SEARCH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xon2 OFF LEN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xop1 OP1 SYNC VCTL VCTL sg13_hv_pmos w=2u l=0.4u ng=1
+xop1 OP1 SEARCH VCTL VCTL sg13_hv_pmos w=2u l=0.4u ng=1
 xop2 OFF LEN OP1 VCTL sg13_hv_pmos w=2u l=0.4u ng=1
 
 * header and VDDL
@@ -125,14 +97,13 @@ xrp2 RSTN RSTNB VCTL VCTL sg13_hv_pmos w=1u l=0.4u ng=1
 xrn2 RSTN RSTNB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * power-up state
-* Small capacitors to the rails pull the reset and synchroniser nodes towards their reset
-* state while VCTL is still below the hv thresholds, where the gates themselves cannot.
+* Small capacitors to the rails pull the reset nodes and LEN, which holds itself through
+* READY, towards their reset state while VCTL is still below the hv thresholds, where the
+* gates themselves cannot.
 xcu1 PORB VCTL cap_cmim w=4u l=4u
-xcu2 MASTERB VCTL cap_cmim w=4u l=4u
-xcu3 SYNCB VCTL cap_cmim w=4u l=4u
+xcu2 LENB VCTL cap_cmim w=4u l=4u
 xcd1 PORN VSS cap_cmim w=4u l=4u
-xcd2 MASTER VSS cap_cmim w=4u l=4u
-xcd3 SYNC VSS cap_cmim w=4u l=4u
+xcd2 LEN VSS cap_cmim w=4u l=4u
 
 * wire load estimate
 cw1 PTOP VSS 2f
@@ -144,24 +115,13 @@ cw6 PSENSE VSS 1.6f
 cw7 PHYST VSS 1f
 cw8 PREL VSS 1.2f
 cw9 PORB VSS 1.6f
-cw10 CLKB VSS 1.6f
-cw11 MASTERB VSS 1.2f
-cw12 MASTER VSS 2.2f
-cw13 MN1 VSS 1f
-cw14 MN2 VSS 1f
-cw15 MP1 VSS 1f
-cw16 SYNCB VSS 1.2f
-cw17 SYNC VSS 2f
-cw18 SN1 VSS 1f
-cw19 SN2 VSS 1f
-cw20 SN3 VSS 1f
-cw21 SP1 VSS 1f
-cw22 SP2 VSS 1f
-cw23 SP3 VSS 1f
-cw24 LENB VSS 1.2f
-cw25 LN1 VSS 1f
-cw26 OFF VSS 3f
-cw27 OP1 VSS 1f
-cw28 RSTNB VSS 1.2f
+cw10 LENB VSS 1.2f
+cw11 LN1 VSS 1f
+cw12 LN2 VSS 1f
+cw13 LN3 VSS 1f
+cw14 LP1 VSS 1f
+cw15 OFF VSS 3f
+cw16 OP1 VSS 1f
+cw17 RSTNB VSS 1.2f
 
 .ends mb_header

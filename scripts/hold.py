@@ -1,12 +1,16 @@
 """The held-code deck of the zcs bench: latches, header, search logic and sequencer on transistors.
 
 We start at the end of a search, with SEARCH high and the search logic and latches at the code
-that the whole-converter run found. A closing run lets SEARCH fall and the latches close at the
-next falling clock edge while the logic powers down. The held run then continues from the state
-that the closing run ends in, over the held cycles with the sequence of every cycle in place."""
+that the whole-converter run found. A closing run lets SEARCH fall while the clock is high, the
+latches close and the logic powers down. The held run then continues from the state that the
+closing run ends in, over the held cycles with the sequence of every cycle in place. A second
+closing run lets SEARCH fall while the clock is low, just before a rising edge, so that the
+READY pulse of that cycle reaches the search logic while it is still powered."""
 
 import os
 import re
+
+import numpy as np
 
 import measure
 import waveform as wf
@@ -27,12 +31,15 @@ rclk clk0 CLK 1k
 vsearch search0 0 @SEARCH@
 rsearch search0 SEARCH 1k
 
-xhead SEARCH CLK VCTL VDDL RSTN LEN PORN 0 mb_header
+xhead SEARCH READY VCTL VDDL RSTN LEN PORN 0 mb_header
 xlogic READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL 0 mb_search
 xlatch D_0 D_1 D_2 D_3 D_4 D_5 LEN PORN C_0 C_1 C_2 C_3 C_4 C_5 VCTL 0 mb_latch6
 xseq CLK T1DONE T2DONE LXHI P0OFF READY PH1 PH2 T1GO T2GO STROBE DAMP VCTL 0 mb_seq
 
 * next stages: their input gates and the top-level routes
+* CLK also drives the doubler, which the deck leaves out. Without this load the held run
+* stopped at a rising clock edge at ff_hot.
+cclk CLK 0 10f
 cph1 PH1 0 30f
 cph2 PH2 0 35f
 cdamp DAMP 0 70f
@@ -107,16 +114,15 @@ raid aid 0 1meg
 CLOSING = "method=gear reltol=1e-3 abstol=1e-14 vntol=1e-7 chgtol=1e-17 itl4=100 klu"
 HOLDING = "method=gear reltol=1e-3 abstol=1e-14 vntol=1e-7 trtol=30 itl4=100 klu"
 
-# The closing run's operating point holds these nodes at the end of a search: SEARCH and CLK
-# high, the sequence of the last cycle over, the header on and the latches open. The power-on
+# Both closing runs start from these node levels at the end of a search: SEARCH and CLK high,
+# the sequence of the last cycle over, the header on and the latches open. The power-on
 # reset is released, so no run passes through its picoampere release. The taps start at the
 # ratios of the capacitive divider, and PMIRROR at VCTL, so that the mirror's pull-up reaches
 # its level from below.
 SEARCHING = {
     "xhead.ptop": 0.976, "xhead.pdiv3": 0.732, "xhead.pdiv2": 0.488, "xhead.pdiv1": 0.244,
     "xhead.pmirror": 1, "xhead.psense": 0, "xhead.physt": 0, "xhead.prel": 1, "xhead.porb": 0,
-    "PORN": 1, "xhead.clkb": 0, "xhead.masterb": 0, "xhead.master": 1, "xhead.syncb": 0,
-    "xhead.sync": 1, "xhead.lenb": 0, "LEN": 1, "xhead.off": 0, "VDDL": 1, "xhead.rstnb": 0,
+    "PORN": 1, "xhead.lenb": 0, "LEN": 1, "xhead.off": 0, "VDDL": 1, "xhead.rstnb": 0,
     "RSTN": 1, "xlatch.enb": 0, "xlatch.en": 1, "xseq.ckb": 0, "xseq.ckr": 0, "xseq.ckr1": 1,
     "xseq.ckd": 0, "xseq.pb": 1, "xseq.pulse": 0, "xseq.cyc": 0, "xseq.cycb": 1, "xseq.dmb": 0,
     "DAMP": 1, "xseq.cyr": 0, "xseq.cyr1": 1, "xseq.start": 0, "xseq.startb": 1, "T1GO": 0,
@@ -131,6 +137,11 @@ CARRIED = [node for node in SEARCHING if node not in ("CLK", "SEARCH")] + [
 
 # the closing run: SEARCH falls at tfall, CLK at tclose, and the run ends at tend
 TIMES = {"tfall": 0.1e-3, "tclose": 0.2e-3, "tend": 0.35e-3}
+
+# The run with the clock low: CLK falls at tclose, SEARCH at tfall, and CLK rises at tfirst. The
+# READY pulse then comes about 3 us after SEARCH fell, while VDDL is still decaying, which is
+# the hardest case for the latches.
+TIMES_LOW = {"tclose": 0.05e-3, "tfall": 0.1e-3, "tfirst": 0.1002e-3, "tend": 0.25e-3}
 
 
 def flop_outputs(netlist):
@@ -186,10 +197,9 @@ def searching_state(code):
     return state
 
 
-def up_pwl():
+def up_pwl(level=1):
     """UP alternates, moving with each falling clock edge, half a period away from READY."""
-    points = ["0 {vdd}"]
-    level = 1
+    points = ["0 {vdd}" if level else "0 0"]
     for k in range(HELD_CYCLES):
         edge = f"tfirst+{k + 0.5}/fclk"
         points.append(f"{{{edge}}} {{{level}*vdd}} {{{edge}+10n}} {{{1 - level}*vdd}}")
@@ -209,24 +219,34 @@ def fill(body, **parts):
     return body
 
 
-def closing_deck(name, code):
+def closing_deck(name, code, low=False):
+    """SEARCH falls while the clock is high, or with low, while it is low and before a rising edge.
+
+    The header powers down as SEARCH falls, so the breakpoints follow that instant. With the clock
+    low, the first decision is the one that moves the code."""
     values = conditions()
-    values.update(TIMES, code=code)
+    values.update(TIMES_LOW if low else TIMES, code=code)
     period = 1 / values["fclk"]
-    values["tfirst"] = values["tclose"] + period / 2
-    start = values["tclose"]
+    if low:
+        clock = "pulse({vdd} 0 {tclose} 10n 10n {tfirst-tclose-10n} {1/fclk})"
+        up = up_pwl(0 if code == 63 else 1)
+    else:
+        values["tfirst"] = values["tclose"] + period / 2
+        clock = "pulse({vdd} 0 {tclose} 10n 10n {0.5/fclk} {1/fclk})"
+        up = up_pwl()
+    start = values["tfall"]
     points = sorted({start + 2e-9 * k for k in range(100)} | {start + 50e-9 * k for k in range(4, 200)}
                     | {start + 250e-9 * k for k in range(40, 160)})
     aid = AID.replace("@POINTS@", " ".join(f"{point:.9g} 0" for point in points))
     state = searching_state(code)
     carried = " ".join(f"v({node})" for node in CARRIED)
-    body = fill(BODY, clock="pulse({vdd} 0 {tclose} 10n 10n {0.5/fclk} {1/fclk})",
-                search="pwl(0 {vdd} {tfall} {vdd} {tfall+10n} 0)", up=up_pwl(), aid=aid,
+    body = fill(BODY, clock=clock, search="pwl(0 {vdd} {tfall} {vdd} {tfall+10n} 0)", up=up, aid=aid,
                 ic="\n".join(f".ic v({node})={{{level}*vdd}}" for node, level in state.items()),
                 tstop=f"{values['tend']:.6g}", tmax="20u", options=CLOSING,
                 save=" ".join(WAVES) + " " + carried, name=name, waves=" ".join(WAVES),
                 state=f"wrdata {name}_state.dat {carried}")
-    return deck(f"mainboost hold: latches close on code {code}", values, body, fixture=False)
+    title = f"mainboost hold: latches close on code {code}" + (", clock low" if low else "")
+    return deck(title, values, body, fixture=False)
 
 
 def held_deck(name, levels):
@@ -250,8 +270,34 @@ def final_levels(path):
     return {node: float(columns[f"v({node})".lower()][-1]) for node in CARRIED}
 
 
+def low_clock_case(code):
+    """Bits that change when SEARCH falls while the clock is low and a decision follows it.
+
+    The run must show SEARCH falling with CLK low, then a rising clock edge and a READY pulse."""
+    directory = os.environ["SIGNOFF_DIR"]
+    vdd = measure.condition("vdd")
+    name = f"hold{code}_low"
+    simulate(name, closing_deck(name, code, low=True))
+    columns = wf.read_wrdata(os.path.join(directory, name + ".dat"), measure.HOLD_WAVES)
+    time = columns["time"]
+    fall = wf.crossings(time, columns["v(search)"], vdd / 2, rising=False)
+    if len(fall) != 1 or wf.at(time, columns["v(clk)"], fall[0]) > vdd / 2:
+        raise wf.WaveformError("SEARCH must fall once, while CLK is low")
+    edges = wf.crossings(time, columns["v(clk)"], vdd / 2)
+    edges = edges[edges > fall[0]]
+    pulses = wf.crossings(time, columns["v(ready)"], vdd / 2)
+    if len(edges) == 0 or not np.any(pulses > edges[0]):
+        raise wf.WaveformError("no rising clock edge and READY pulse after SEARCH fell")
+    figures = measure.closing_figures(columns, vdd)
+    if figures["code_start"] != code:
+        raise wf.WaveformError(f"the run with the clock low started at code {figures['code_start']}, not {code}")
+    figures["cpu_s"] = measure.cpu_seconds(directory, name + ".log")
+    return figures
+
+
 def run(code):
-    """Bits that change from the fall of SEARCH to the end of the held cycles, starting at code."""
+    """Bits that change from the fall of SEARCH to the end of the held cycles, starting at code,
+    and in the run with the clock low."""
     directory = os.environ["SIGNOFF_DIR"]
     vdd = measure.condition("vdd")
 
@@ -273,10 +319,13 @@ def run(code):
                                f"where the closing run ended at {closing['code_end']}")
     cpu += measure.cpu_seconds(directory, name + ".log")
 
+    low = low_clock_case(code)
+    cpu += low["cpu_s"]
+
     return {
-        "changes": closing["changes"] + held["changes"],
+        "changes": closing["changes"] + held["changes"] + low["changes"],
         "code_start": code,
         "code_end": held["code_end"],
-        "margin_v": min(closing["margin_v"], held["margin_v"]),
+        "margin_v": min(closing["margin_v"], held["margin_v"], low["margin_v"]),
         "cpu_s_per_cycle": cpu / held["cycles"],
     }
