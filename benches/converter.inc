@@ -55,10 +55,12 @@ clx LX 0 5p
 * substrate under P0's n-well. The model's reverse leakage grows with the square of a, so one
 * 600 um2 device leaked 40 nA at ff, bcs, 60 C where 300 units leak 0.13 nA.
 * The model's emitter resistance comes to 33 mohm; 1 ohm stands for the drain stripes' contacts.
-xpnp 0 VOUT lx_emitter pnpMPA_rb a=2p p=6u ac=20p pc=18u m=300
-* ngspice puts gmin across every junction, and 300 units at the default 1e-12 S drew 0.8 nA from
-* VOUT at tt, half the harvest. 1e-15 S leaves the models' own leakage.
-.option gmin=1e-15
+* The 300 units are one device whose model currents and capacitances are 300 times a unit's and
+* whose resistances are a 300th (units), not m=300: ngspice puts gmin across the junctions of
+* each of the m copies, and 300 of them at the default 1e-12 S drew 0.8 nA from VOUT at tt, half
+* the harvest. The area factor does not serve either: at 300 units' area the model drew 40 nA
+* at ff, bcs, 60 C.
+xpnp 0 VOUT lx_emitter pnpMPA_rb a=2p p=6u ac=20p pc=18u units=300
 
 * The kit's pnpMPA (its HBT model library, subcircuit pnpMPA) with one change: the base
 * resistance is the constant rb, without the knee irb = 1 fA and rbm = 0.9 rb. Held off, the
@@ -66,34 +68,35 @@ xpnp 0 VOUT lx_emitter pnpMPA_rb a=2p p=6u ac=20p pc=18u m=300
 * takes the base resistance from the base current without its derivative. The whole-converter
 * runs stopped there with 'timestep too small' on rising clock edges and at the power-on release
 * at ss_cold; without the knee they run through (design notes, 'Substrate PNP base resistance').
-* Every other parameter, and the corner factors sgp_mpa_*, are the kit's.
+* Every other parameter, and the corner factors sgp_mpa_*, are the kit's; units scales the
+* currents, capacitances and resistances as for that many units in parallel.
 .subckt pnpMPA_rb c b e
-.param a=2p p=6u ac=13.33p pc=14.64u
+.param a=2p p=6u ac=13.33p pc=14.64u units=1
 + dev_a=a*1e12 dev_p=p*1e6 sub_a=ac*1e12 sub_p=pc*1e6
 QpnpMPA c b e pnpMPA_rb_mod area=dev_a
 .model pnpMPA_rb_mod pnp
 + level = 1
 + tnom = 27
-+ is = '1.660E-19*sgp_mpa_is'
++ is = '1.660E-19*sgp_mpa_is*units'
 + nf = 1.015
-+ ise = 1e-022
++ ise = '1e-022*units'
 + ne = 1
 + bf = '1.10*sgp_mpa_bf'
-+ ikf = 0.0003
++ ikf = '0.0003*units'
 + vaf = 100
 + nr = 1
-+ isc = '(isc0*(sub_a))/(dev_a)'
++ isc = '(isc0*(sub_a))/(dev_a)*units'
 + nc = 1
 + br = 0.00015
-+ ikr = '(ikr0*(sub_a))/(dev_a)'
++ ikr = '(ikr0*(sub_a))/(dev_a)*units'
 + var = 150
-+ rb = 'rb0*sgp_mpa_rb'
-+ re = '20*sgp_mpa_re'
-+ rc = '(rc0/(sub_a))*(dev_a)*sgp_mpa_rc'
-+ cje = '1.72e-015*sgp_mpa_cje'
++ rb = 'rb0*sgp_mpa_rb/units'
++ re = '20*sgp_mpa_re/units'
++ rc = '(rc0/(sub_a))*(dev_a)*sgp_mpa_rc/units'
++ cje = '1.72e-015*sgp_mpa_cje*units'
 + vje = 0.46
 + mje = 0.126
-+ cjc = '((ccb0*(sub_a))/(dev_a))*sgp_mpa_cjc'
++ cjc = '((ccb0*(sub_a))/(dev_a))*sgp_mpa_cjc*units'
 + vjc = 0.58
 + mjc = 0.3
 + cjs = 0
@@ -111,12 +114,17 @@ QpnpMPA c b e pnpMPA_rb_mod area=dev_a
 .ends pnpMPA_rb
 rpnp lx_emitter LX 1
 
-* C_DD precharged to vout0, the corner supply unless the bench ramps it
+* C_DD charged to vout0 (the corner supply, or 0 V where the bench drives VOUT) by a current
+* over the first 10 us, while VCTL ramps, so every node and every source starts at 0 V. Given
+* vout0 as its initial condition instead, C_DD sat charged beside P0's drain, the PNP's inner
+* nodes and every extracted capacitor at 0 V, and the first time point failed wherever a block
+* changed (design notes, 'Inconsistent start').
 * Both board capacitors carry an ESR of 20 mohm. Without it the solver cannot recover from a
 * sub-ps time step, where 1 uF / dt swamps every other conductance in the matrix.
 vcdd VOUT vout_m 0
 rcdd vout_m vout_c 20m
-cdd vout_c 0 200n ic={vout0}
+cdd vout_c 0 200n ic=0
+ipre 0 vout_c pwl(0 0 0.1u {200n*vout0/9.9u} 9.9u {200n*vout0/9.9u} 10u 0)
 
 * 12.8 Hz clock through a real edge, first rising edge at tfirst
 vclk clk0 0 pulse(0 {vdd} {tfirst} 10n 10n {0.5/fclk} {1/fclk})
@@ -178,8 +186,20 @@ vstep step 0 pwl(
 + {1/fclk} 0) r=0 td={tfirst-20n}
 rstep step 0 1meg
 
-* second aid: breakpoints every 2 us from 20 us to 1 ms after VCTL starts. The power-on reset
-* settles at picoamperes some 0.1 to 1 ms after the ramp, and its switch would otherwise fall in
-* a quiet stretch where the step has grown to tens of us.
-vpor por 0 pulse(0 1m 20u 1n 1n 2u 4u 245)
+* second aid: breakpoints every 2 us from 5 us to 1 ms. The power-on reset releases at
+* picoamperes, and its switch would otherwise fall in a quiet stretch where the step has grown to
+* tens of us. At ff_hot the t2 generator also settles here, as the supplies reach their values.
+vpor por 0 pulse(0 1m 5u 1n 1n 2u 4u 249)
 rpor por 0 1meg
+
+* third aid, at 0 C only: breakpoints every 5 us from 1 to 25 ms. There the release comes 4 ms
+* (0.9 V) to 21 ms (0.8 V) after the ramp, inside the first cycle's quiet stretch, and a 1 ms
+* step across it stopped every ss_cold run that reached it. Elsewhere the release is over within
+* the first millisecond, and these points would cost some 40 s of CPU a cycle for nothing.
+vlate late 0 pulse(0 1m 1m 1n 1n 5u 10u 1)
+rlate late 0 1meg
+.control
+if $temp < 10
+  alter @vlate[pulse] = [ 0 1m 1m 1n 1n 5u 10u 2400 ]
+end
+.endc

@@ -1,10 +1,9 @@
 mainboost net: the control powered from C_DD, 20 cycles from cold
-.param tcode=8 tfirst=1m tsearch=0.5m vout0=0
+.param tcode=8 tfirst=1m tsearch=0.5m vout0={vdd}
 .include benches/converter.inc
 
-* VCTL is VOUT itself, as in the product. A 10 us charge brings C_DD up from 0 V, so the
-* control wakes on a supply ramp as it does on a real board; VPUMP starts at 0 V.
-ipre 0 vout_c pwl(0 0 0.1u {200n*vdd/9.8u} 9.9u {200n*vdd/9.8u} 10u 0)
+* VCTL is VOUT itself, as in the product. The fixture's 10 us charge brings C_DD up from 0 V, so
+* the control wakes on a supply ramp as it does on a real board; VPUMP starts at 0 V.
 xdut LX VIN VOUT VOUT 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP
 + READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL mb_converter
 xlogic READY UP RSTN D_0 D_1 D_2 D_3 D_4 D_5 VDDL 0 search_rtl
