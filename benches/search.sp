@@ -93,7 +93,7 @@ while k < 6
   let k = k + 1
 end
 
-* LEN falls at the first falling clock edge after SEARCH falls
+* LEN falls as SEARCH falls, or at the end of a READY pulse under way
 let t_close = sentinel
 meas tran t_close when v(LEN)=$&half fall=1 from=600u
 if t_close = sentinel

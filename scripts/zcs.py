@@ -22,11 +22,14 @@ WAVES = ["v(CLK)", "v(LX)", "v(VIN)", "v(VOUT)", "i(lind)", "i(velec)", "i(vcdd)
          "v(xdut.STROBE)"] + [f"v(xdut.C_{bit})" for bit in range(6)]
 
 # From code 0, the power-on reset's own, SEARCH rises before the first clock edge. For code 63 a
-# first SEARCH window loads it; the first cycle runs at 63, LEN falls at the falling clock edge,
-# and SEARCH rises again a quarter period later, once the header is off.
+# first SEARCH window loads it. The window falls 5 ms after the first clock edge, in the quiet
+# stretch of the first cycle and after the power-on release at every corner (about 4 ms after
+# the ramp at ss_cold and 0.9 V), because the latches take nothing while PORN is low and LEN
+# closes as SEARCH falls. SEARCH rises again a quarter period after the first edge, once the
+# header is off.
 SEARCH = {
     0: (0, "{tsearch} 0 {tsearch+10n} {vdd}"),
-    63: (1, "0.2m 0 {0.2m+10n} {vdd} 0.6m {vdd} {0.6m+10n} 0 "
+    63: (1, "{tfirst+5m} 0 {tfirst+5m+10n} {vdd} {tfirst+5.4m} {vdd} {tfirst+5.4m+10n} 0 "
             "{tfirst+0.75/fclk} 0 {tfirst+0.75/fclk+10n} {vdd}"),
 }
 
