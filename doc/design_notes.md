@@ -1094,3 +1094,126 @@ substrate PNP: the `uic` start gives C_DD its charge while VOUT's other nodes, t
 capacitors' among them, start at 0 V, the inconsistent start of 'Inconsistent start'. So the
 keys are not in `signoff/mainboost.toml` yet, and the converter benches still run the
 schematics. The start must be made consistent first.
+
+## Gate charge cancel in the highside
+
+As P0's gate rises at turn-off, P0's gate-drain capacitance puts a step onto LX, and a sample a
+few ns later read it as current still flowing: the search settled with the current reversed at
+ff_hot (zcs_current 36.8%). No delayed STROBE held at every corner (see the two STROBE attempts
+above), so the step is now cancelled at its source. An hv inverter on VMAX, driven by P0's gate,
+drives the node kick, and a MIM from kick to LX takes back the charge that the gate puts on. P0OFF
+comes from one VCTL inverter on kick, so STROBE never comes before the cancelling edge.
+
+The highside bench has a second case in which P0 turns off with no current in the inductor, LX
+held at VOUT through 47 µH and loaded by 5 pF, and prints the LX step 5 ns after P0OFF rises
+(`lx_step_mv`). That step is the one row of `signoff/mb_highside.toml`, within ±25 mV on the
+extracted block. The turn-on overshoot stays a printed figure. Figures from `signoff sim
+signoff/mb_highside.toml highside` (extracted):
+
+| corner | lx_step_mv before | lx_step_mv after | lx_over_mv | turn_off_ns | p0off_ns |
+|---|---|---|---|---|---|
+| tt | +96.8 | −1.1 | 94.8 | 1.17 | 2.47 |
+| ss_cold | +71.9 | −22.1 | 238.9 | 1.68 | 4.46 |
+| ff_hot | +130.2 | +21.7 | 11.2 | 0.82 | 1.52 |
+
+Points met on the way:
+- The extracted P0 couples less charge than the schematic. The kit's hv pmos model takes a
+  34.7 nm overlap before layout and 10.7 nm with `pre_layout=0`, and Magic adds back only 71 fF
+  between LX and G, so the uncancelled step is +97/+72/+130 mV extracted against +164/+141/
+  +204 mV on the schematic. The MIM (0.39 pF) is sized on the extracted block, which is what the
+  whole-design benches now simulate. On the schematic it would leave +63/+38/+94 mV.
+- The cancel does not track the kick exactly over the corners, because the kick grows with P0's
+  channel charge as well as with VMAX. The scratch copy's 0.75 pF overshot to −83/−96/−71 mV.
+  At 0.39 pF the step is −1/−22/+22 mV, within the row but with little margin at ss_cold and
+  ff_hot. A dummy pmos on LX driven by kick could track the channel part; it was not tried.
+- A 4 µm/8 µm inverter with the old 1 µm/2 µm sense put P0OFF 3.4/6.1/2.0 ns after PH2H fell,
+  because at 0.8 V and 0 °C the sense pmos turns on only once kick is near VSS. An 8 µm n device
+  in the inverter and a 4 µm sense pmos bring it to 2.5/4.5/1.5 ns.
+- Two fault builds of one configuration ran at once, and one failed, because the kit's PCell
+  library writes and deletes a temp file of a fixed name. Each fault build now has its own
+  TMPDIR.
+- The planted fault `cancel_in_phase` drives the MIM from G instead of kick in the schematic and
+  the layout alike. LVS matches and DRC is clean on the faulted copy, and the step grows to 165
+  to 200 mV at every corner, so only lx_step catches it. Its first drawing broke TM1.b with a
+  notch, which a riser at the keeper's drain removed.
+- With the landed `uic` start, the MIM alone made main and zcs at ss_cold and lx0 at tt stop at
+  their first time point (trouble named at the substrate PNP), and swapping its plates moved the
+  stops to ff_hot. That is the inconsistent start again; see 'A consistent start'.
+
+## t2 generator: detector start-up and the code steps
+
+Codes 7 and 8 were 1.4 to 2.7 times apart (finding 22 of the design review). At the start of each
+run the detector's output rose with its tail current before the nmos mirror (diode node A) had
+come on, so a code whose ramp crossed the threshold in that window tripped early. At ss_cold and
+0.8 V that put codes 0 to 7 at 33 to 38 ns and code 8 at 90 ns, and code 0 met its 40 ns only by
+this race. The fixes:
+- A 2 µm cap_cmim from RUN to A switches the mirror on with RUN's rising edge.
+- The pair is now 9:1 into a 1:1 mirror, so A carries half the tail at the trip instead of a
+  quarter and follows the ramp faster. The threshold is still n kT/q ln 9.
+- Every coarse step is 1.64 times and each fine step 8% of R0. The base capacitor stays at
+  172 fF, of which 59 fF is parasitic (from the ramp slopes of codes 0, 8 and 16, not the
+  90 fF once assumed), and R0 was shortened instead.
+
+The t2 bench now runs all 64 codes at its supply and prints the largest ratio between adjacent
+codes over the steps that bound any t2 from 40 to 300 ns (`t2_step_ratio`, a project row at
+most 1.2 at ss_cold and ff_hot, both supplies). `signoff sim signoff/mainboost.toml t2`:
+
+| corner, supply | t2_min_ns | t2_max_ns | track_err_pct | idle_pa | t2_step_ratio before | after |
+|---|---|---|---|---|---|---|
+| ss_cold, 0.8 V | 37.7 | 879 | −1.03 | 1.13 | 2.39 | 1.073 |
+| ss_cold, 1.1 V | 22.7 | 643 | −1.03 | 1.74 | 2.67 | 1.078 |
+| ff_hot, 0.8 V | 20.2 | 474 | 3.32 | 611 | 1.42 | 1.072 |
+| ff_hot, 1.1 V | 14.4 | 354 | 3.32 | 665 | 1.06 | 1.074 |
+| tt, 0.9 V | 23.3 | 600 | 1.31 | 24.9 | 1.59 | 1.074 |
+
+Idle current and energy a run are no higher than before. Tracking at ff_hot is 3.3% at code 32
+(4.1% at code 37, whose t2 matches the old code 32), against 2.3% before; its cause is not
+found, and removing the kick capacitor does not change it. Code 0 at ss, 60 °C, 0.8 V, a crossed
+corner, is 37.3 ns in a scratch deck, where it was 43.7 ns.
+
+With a 2 ns print step the regraded generator stopped with 'timestep too small' at its trip in
+about one run in 200, depending on which runs came before it in the session; more iterations did
+not help and 10 pF more on VOUT made it worse. A 1 ns step gave no stop in 256 scratch runs, so
+the bench runs at 1 ns, about 4 minutes a supply at ss_cold.
+
+## Latches that close on SEARCH
+
+The SEARCH synchroniser dropped LEN at the first falling clock edge after SEARCH fell. When SEARCH
+fell while CLK was low, the next rising edge ran a whole sequence first, and its READY clocked
+the still-powered search logic through the open latches: code 24 became 25 in a hold-deck case
+with the old header, at tt and at ff_hot. The synchroniser is gone. LEN = PORN·RSTN·(SEARCH +
+LEN·READY), so LEN falls with SEARCH, or at the end of a READY pulse already under way, and the
+header's gate is OFF = not(SEARCH + LEN), so VDDL stays up until LEN has fallen. The header no
+longer needs CLK, and READY takes its port. Power-on reset, RSTN and the header device are as
+they were.
+
+The hold deck runs a third part from the same end-of-search state: CLK falls at 0.05 ms, SEARCH
+falls at 0.1 ms while CLK is low, CLK rises 200 ns later and a READY pulse follows about 3.1 µs
+after SEARCH fell, with UP set so that a leaked decision moves the code. Its changed bits join
+hold_changes. From code 24 (`ZCS_HOLD_ONLY=24`, scratch runs), the deck changed 0 bits at tt,
+ss_cold and ff_hot, with LEN falling 17.6, 79 and 6.9 ns after SEARCH. The new part costs 51 to
+62 s of CPU.
+
+Points met on the way:
+- With the synchroniser gone, CLK in the hold deck drove only the sequencer's gates behind
+  1 kΩ, and the held run stopped at its 50th rising edge at ff_hot. The deck now loads CLK with
+  10 fF for the doubler's input and the route, and runs through.
+- With the landed `uic` start the ctrl bench stopped at 0.3135 s with the new header, where it
+  had run with the old one (0.456 nW); at `abstol=1e-13` it ran and gave 0.4565 nW. See 'A
+  consistent start'.
+- Open: if SEARCH falls during a READY pulse that is shorter than the latch's D-to-C delay (about
+  130 ns for a rising bit in the header-and-latches deck at ss_cold), the code can close partly
+  updated. The comparator's READY width at ss_cold was not measured. The chance is READY's width
+  over 78 ms for each fall of SEARCH.
+
+## Search logic through the OpenROAD flow
+
+`scripts/flow.py` runs the kit's stock OpenROAD flow on `rtl/zcs_search.sv` (`flow/`) and reads the
+routed design: routing DRC markers and antenna nets from the final layout, and setup and hold
+slack with each of the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners loaded
+alone, with a 5% derate on cells and nets. READY is constrained as a 20 ns clock, far faster than
+the product needs, and UP arrives 4 ns before READY, as it does at tt. The bench `flow` gave 0
+violations, 2.66 ns of setup slack (slow, UP to d[1]) and 0.14 ns of hold slack (fast, trial[1]
+to trial[0]), in 63 to 78 s on one core. The router had 2 violations after its first pass and 0
+after its second. The slack is at the Liberty's supplies. The logic runs from 0.8 to 1.1 V, so
+UP's margin before READY at ss_cold and 0.8 V stays the open item logic_setup_margin.
