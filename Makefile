@@ -27,7 +27,7 @@ tables:
 
 typ:
 	@$(PYTHON) scripts/typ.py --check --code '$(CODE)' --vep '$(VEP)' --relec '$(RELEC)' --inductor '$(L)'
-	@$(MAKE) --no-print-directory xlogic
+	@$(MAKE) --no-print-directory xlogic core-netlists
 	$(PYTHON) scripts/typ.py --code '$(CODE)' --vep '$(VEP)' --relec '$(RELEC)' --inductor '$(L)'
 
 unit:
@@ -73,7 +73,7 @@ core-layout:
 
 # every bench at each corner and the samples, then the block benches at crossed corners,
 # into doc/corners.md
-corners: xlogic
+corners: xlogic core-netlists
 	$(PYTHON) scripts/corners.py
 
 # the search logic: its RTL bench, its reset test and the kit's OpenROAD flow (routed in build/flow)

@@ -18,7 +18,7 @@ current.
  CLK ───────────────► seq ──────┴──── PH2 ──────────┘   STROBE ──► zcscmp ◄── LX, VOUT
                      ▲   ▲                                           │ UP, READY
               t1gen ─┘   └─ t2gen ◄── C ◄── latch6 ◄── search (VDDL) ◄┘
-              T1[3:0]        ▲ VOUT        ▲ LEN, PORN    ▲ header ◄── SEARCH, CLK
+              T1[3:0]        ▲ VOUT        ▲ LEN, PORN    ▲ header ◄── SEARCH, READY
  CLK ──► doubler ──► VPUMP
 ```
 
@@ -58,6 +58,7 @@ Rows not yet met and parts not yet built are listed in `signoff/pending`, which 
 
 ```
 make typ CODE=8 VEP=80m RELEC=1meg L=47u   # whole converter at typical, 20 cycles
+make logic                                 # search logic: RTL bench, reset test, OpenROAD flow
 make test                                  # what CI runs
 ```
 
@@ -77,8 +78,9 @@ ngspice, Yosys and Icarus Verilog. Only a run whose last line is `SIGNOFF PASS` 
 |---|---|
 | cells/ | one block a file, the top cell `mainboost` and the generated search logic |
 | benches/ | ngspice testbenches; `converter.inc` is the shared whole-converter fixture |
-| rtl/ | the search logic in SystemVerilog, its testbench and synthesis script |
-| layout/ | the gdstk script that draws the core |
+| rtl/ | the search logic in SystemVerilog, its testbench, its reset test and synthesis script |
+| flow/ | the OpenROAD flow configuration of the search logic |
+| layout/ | the gdstk script that draws the core, and the merge of the extracted fingers |
 | scripts/ | device tables, the search logic's netlist generators (standard cells, and XSPICE gates for the whole-converter benches), measurement code, `make typ` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, with their inputs in `tests/cases/` |
