@@ -222,6 +222,81 @@ whole-converter runs. These are the cases that the circuits failed, numbered as 
      - signoff's own report lists a run at each corner.
 
 
+Third reading of the circuits
+-----------------------------
+
+After the corner runs and the first drawn blocks, the circuits were read again by hand against the
+recorded figures, without simulation. These are the cases it raised, numbered as in that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - P0's gate edge puts 1.3 to 1.6 pC onto LX as it turns off, and a sample 1.6 ns later
+       (ff_hot) decides at −41% of the peak; no delayed STROBE fits both ss_cold and ff_hot.
+     - zcs_current at ff_hot.
+     - An inverter on VMAX driven by P0's gate drives a MIM into LX in antiphase, and P0OFF
+       follows that inverter (design notes, "Gate charge cancel in the highside").
+     - Row ``lx_step`` of mb_highside's configuration (±25 mV at every corner, extracted) and
+       its planted fault ``cancel_in_phase``; ``zcs`` at every corner.
+   * - 21
+     - LEN fell at the first falling clock edge after SEARCH, so a fall of SEARCH while CLK was
+       low let one more decision into the latches.
+     - zcs_hold.
+     - LEN = PORN·RSTN·(SEARCH + LEN·READY), and the header stays on while SEARCH or LEN is high.
+     - The hold deck's case with SEARCH falling while CLK is low, then a READY pulse
+       (``hold_changes`` of ``zcs``).
+   * - 22
+     - t2 codes 7 and 8 differed by 1.4 to 2.7 times, because the detector's start-up set the
+       short codes, so the held code dithered across the gap at ss_cold.
+     - zcs_current at ss_cold, ZCS at the 22 µH end.
+     - The detector's mirror is switched on at the start of each run and the coarse units are
+       regraded; the largest adjacent step is 1.07 to 1.08 at every corner.
+     - Project row ``t2_step_ratio`` (bench ``t2``) at ss_cold and ff_hot, 0.8 V and 1.1 V.
+   * - 23
+     - Magic gives the drawn P0 as 300 devices, so the whole-design benches ran the schematics,
+       while the specification states efficiency and the leakage ratio on the extracted core.
+     - efficiency and p0_leakage_ratio not shown as stated.
+     - ``make core`` writes each drawn block's extraction with its parallel fingers merged, and
+       ``signoff/mainboost.toml`` simulates the drawn blocks from those netlists in every bench.
+     - Every whole-converter bench prints ``cpu_s_per_cycle``; lx0 at tt ran at 1.09 times the
+       schematic's.
+   * - 24
+     - eff stopped at its first time point at ff_hot and at the power-on release at ss_cold, and
+       other runs stopped wherever a block changed.
+     - efficiency at ss_cold and ff_hot unmeasured.
+     - Every node starts at 0 V with C_DD charged by a current, the substrate PNP is one scaled
+       device at the default gmin, and at 0 °C the release gets short steps (design notes, "A
+       consistent start").
+     - ``eff`` at every corner at the default tolerances.
+   * - 25
+     - The leak bench once read −63 pA at ff, 0.8 V, 60 °C, a negative ratio that passed.
+     - p0_leakage_ratio could pass on a wrong figure.
+     - The bench reads P0's own drain current at LX, and ``scripts/measure.py`` fails a reading
+       that is not positive.
+     - ``tests/test_leak.py`` with the negative reading; ``leak`` at every corner.
+   * - 26
+     - LX rings below −0.3 V after every held cycle and at code 0, where N0's drain junction
+       catches it.
+     - Charge into the substrate every cycle.
+     - Not fixed: the damper of about 450 Ω that held lx0 above −0.3 V was taken out again when
+       other runs stopped on the old start, and has not been tried on the new one.
+     - Project row ``lx_low_code0`` (pending); the held-cycle figure ``lx_low_held_v`` of
+       ``main`` is printed.
+   * - 27
+     - The held code keeps P0 on about 20 ns too long at 0.8 V, from the delays between LX's rise
+       and P0's turn-off, which grow at the low supply.
+     - zcs_track.
+     - Not fixed.
+     - Project row ``zcs_track`` (pending).
+
+
 Cases from a reading of the plan
 --------------------------------
 
@@ -265,6 +340,9 @@ circuits as built.
        1.1 V.
    * - 5
      - t2 does not follow 1/VOUT once VCTL is tied to VOUT.
-     - Fixed
-     - The detector threshold is set by device ratios (finding 13).
-     - ``t2`` prints ``track_err_pct`` at every corner; project row ``zcs_track`` at tt.
+     - Fixed in the generator, open in the converter
+     - The detector threshold is set by device ratios (finding 13), and the generator tracks
+       within 3.3%. The whole converter still misses, from the turn-off path's delays
+       (finding 27).
+     - ``t2`` prints ``track_err_pct`` at every corner; project row ``zcs_track`` at tt
+       (pending).
