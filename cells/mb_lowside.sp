@@ -17,10 +17,11 @@ xd3p d3 d2 VCTL VCTL sg13_hv_pmos w=60u l=0.4u ng=6
 xd4n G0 d3 VSS VSS sg13_hv_nmos w=240u l=0.45u ng=24
 xd4p G0 d3 VCTL VCTL sg13_hv_pmos w=240u l=0.4u ng=24
 
-* damper, about 2 kohm from LX to VIN
-* near sqrt(L/C_LX) for 47 uH and 12 pF, so the ring dies within a microsecond
-xdn LX DAMP dm VSS sg13_hv_nmos w=20u l=0.45u ng=2
-xdr dm VIN VSS rhigh w=2u l=2.2u
+* damper, about 450 ohm from LX to VIN
+* sqrt(L/C_LX) is about 2 kohm for 47 uH and 12 pF; a quarter of it damps the ring twice over,
+* so LX settles towards VIN without swinging below VSS after a body-diode turn-off
+xdn LX DAMP dm VSS sg13_hv_nmos w=80u l=0.45u ng=8
+xdr dm VIN VSS rhigh w=8u l=2.2u
 
 * wire load estimate
 cw1 d1 VSS 2f
