@@ -1217,3 +1217,41 @@ violations, 2.66 ns of setup slack (slow, UP to d[1]) and 0.14 ns of hold slack 
 to trial[0]), in 63 to 78 s on one core. The router had 2 violations after its first pass and 0
 after its second. The slack is at the Liberty's supplies. The logic runs from 0.8 to 1.1 V, so
 UP's margin before READY at ss_cold and 0.8 V stays the open item logic_setup_margin.
+
+## A consistent start
+
+The whole-converter benches gave C_DD its supply as an initial condition under `uic`, while every
+other node, P0's drain and well junctions, the substrate PNP's inner nodes and every extracted
+capacitor among them, started at 0 V. The first time point had to absorb that, and whether it
+did depended on details anywhere in the circuit: the drawn core's extracted netlists, the
+highside's cancelling MIM, the new header and the damper of about 450 Ω each made some bench stop
+at its first time point or soon after (see the sections on each). The fixture now starts every
+node and every source at 0 V and charges C_DD to its value with a current over the first 10 µs,
+while VCTL ramps. Together with it:
+- The substrate PNP is one device whose currents and capacitances are 300 times a unit's and whose
+  resistances are a 300th, at the default gmin, in place of 300 units at gmin 1e-15 (the second
+  attempt of 'Runs that finish: attempts of this round'). Every other junction now has the
+  default gmin too.
+- The power-on aid's breakpoints begin at 5 µs, where the t2 generator settles at ff_hot as the
+  supplies reach their values.
+- At 0 °C alone, breakpoints every 5 µs from 1 to 25 ms carry the power-on release, which comes
+  4 ms (0.9 V) to 21 ms (0.8 V) after the ramp at ss_cold. A 1 ms step across it stopped every
+  ss_cold run. The fixture's own control block sets them from the simulator's temperature, so
+  the warm corners, whose release is over within the first millisecond, do not pay for them.
+  They cost about 500 s of CPU a run. An attempt with a pulse of zero width set no breakpoints at
+  all in ngspice 45, which is why the pulse has a 5 µs top.
+
+Scratch runs of this start with the drawn core, one bench at one corner (`signoff sim`), on the
+landed blocks: main ran at tt (78.6%, 27.8 s of CPU a cycle), ss_cold (60.1%, 0.955 nW, code 7)
+and ff_hot (37.8%, 0.58 nW, code 35); eff at tt (76.0%) and ss_cold (75.6%) at the default
+tolerances; ctrl at tt (0.387 nW); lx0 at ss_cold, which had stopped on its first step since the
+first corner runs. A converter cycle costs about half of what it did, 27 to 33 s at tt against
+about 60 s, mostly from the default gmin.
+
+## Damper of about 450 Ω
+
+With the consistent start, the damper of 'LX ring at code 0' (an 80 µm hv nmos and 8 µm of
+rhigh, about 450 Ω from LX to VIN) went back in. lx0 gave −0.098 V at tt, −0.223 V at ss_cold and
+−0.050 V at ff_hot, where the 2 kΩ damper had left −0.43, −0.50 and −0.34 V, and main at tt held
+its lowest LX in the held cycles at −0.124 V (−0.38 V before), at 78.9% (scratch runs with the
+blocks of this round). The held cycles now have their own project row, lx_low_held, at −0.3 V.
