@@ -21,16 +21,25 @@ SEARCH_CYCLES = 10
 WAVES = ["v(CLK)", "v(LX)", "v(VIN)", "v(VOUT)", "i(lind)", "i(velec)", "i(vcdd)", "v(xdut.xhigh.g)", "v(SEARCH)",
          "v(xdut.STROBE)"] + [f"v(xdut.C_{bit})" for bit in range(6)]
 
+
+def steady(start, level, count=50, step="2u"):
+    """PWL corners that hold a level, every step after an edge: breakpoints for the solver."""
+    return " ".join(f"{{{start}+{k}*{step}}} {level}" for k in range(1, count + 1))
+
+
 # From code 0, the power-on reset's own, SEARCH rises before the first clock edge. For code 63 a
 # first SEARCH window loads it. The window falls 5 ms after the first clock edge, in the quiet
 # stretch of the first cycle and after the power-on release at every corner (about 4 ms after
 # the ramp at ss_cold and 0.9 V), because the latches take nothing while PORN is low and LEN
 # closes as SEARCH falls. SEARCH rises again a quarter period after the first edge, once the
-# header is off.
+# header is off. The search logic powers up and down at the window's edges, where long steps
+# stopped the solver (three of five samples at tt), so each edge is followed by corners every
+# 2 us for 100 us, as the power-on aid gives the window of code 0.
 SEARCH = {
     0: (0, "{tsearch} 0 {tsearch+10n} {vdd}"),
-    63: (1, "{tfirst+5m} 0 {tfirst+5m+10n} {vdd} {tfirst+5.4m} {vdd} {tfirst+5.4m+10n} 0 "
-            "{tfirst+0.75/fclk} 0 {tfirst+0.75/fclk+10n} {vdd}"),
+    63: (1, "{tfirst+5m} 0 {tfirst+5m+10n} {vdd} " + steady("tfirst+5m+10n", "{vdd}")
+         + " {tfirst+5.4m} {vdd} {tfirst+5.4m+10n} 0 " + steady("tfirst+5.4m+10n", "0")
+         + " {tfirst+0.75/fclk} 0 {tfirst+0.75/fclk+10n} {vdd}"),
 }
 
 
