@@ -26,31 +26,37 @@ current.
 
 | row | limit | result | status |
 |---|---|---|---|
-| main function at typical (main_typ): efficiency over the last 5 of 20 cycles from cold, search acting | at least 40% | 77.7% at tt (`main`) | met, schematic |
-| main function at every corner (main_corners): power into C_DD | above 0 | 1.24 nW at tt, 0.95 nW at ss_cold, 0.47 nW at ff_hot (`main`) | met, schematic |
-| efficiency at the main point, t1 trimmed (eff bench) | at least 40% | 75.4% at tt (`eff`); ss_cold and ff_hot stop in ngspice | open, schematic |
-| efficiency under mismatch (efficiency_mismatch) | at least 40% | 74.2 to 76.5% over the five samples at tt (`eff`) | met, schematic |
-| current at P0 turn-off from the ninth cycle after SEARCH rises (zcs_current) | at most 15% of the peak | 11.0% at tt, 36.8% at ff_hot; ss_cold stops (`zcs`) | open |
+| efficiency at the main point, t1 trimmed (efficiency) | at least 40% | 76.3% at tt, 66.8% at ss_cold, 53.5% at ff_hot (`eff`) | met, extracted core |
+| efficiency under mismatch (efficiency_mismatch) | at least 40% | 75.0 to 77.9% over the five samples at tt (`eff`) | met, extracted core |
+| main function at typical (main_typ): efficiency over the last 5 of 20 cycles from cold, search acting | at least 40% | 78.9% at tt (`main`) | met, extracted core |
+| main function at every corner (main_corners): power into C_DD | above 0 | 1.26 nW at tt, 0.96 nW at ss_cold, 0.62 nW at ff_hot (`main`) | met, extracted core |
+| current at P0 turn-off from the ninth cycle after SEARCH rises (zcs_current) | at most 15% of the peak | @ZCS@ | open |
 | latched code bits that change in the 50 cycles after SEARCH falls (zcs_hold) | 0 | see `signoff/pending` | open |
-| control power, SEARCH low, 0.9 V, 27 °C, standard-cell search logic on transistors | at most 1.5 nW | 0.46 nW at tt (`ctrl`) | met, schematic |
-| P0 leakage ratio, super cut-off over gate at VDD, 1.1 V, 60 °C, VPUMP from the doubler | at most 0.1 | 0.055 worst, at ss_cold (0.019 at tt, `leak`) | met, schematic |
+| control power, SEARCH low, 0.9 V, 27 °C, standard-cell search logic on transistors | at most 1.5 nW | 0.41 nW at tt (`ctrl`, at the tight tolerances) | met, extracted core |
+| P0 leakage ratio, super cut-off over gate at VDD, 1.1 V, 60 °C, VPUMP from the doubler | at most 0.1 | 0.055 worst, at ss_cold (0.017 at tt, `leak`) | met, extracted |
 | VPUMP start-up to 1.6 VDD at 0.8 V | at most 60 cycles | 3 cycles at every corner (`pump`) | met, schematic |
 | t1 drift over supply and temperature | at most 10% | 2.5% worst, at ss_cold, 0 °C, 0.8 V (`t1`) | met, schematic |
-| t2 span at ss_cold and ff_hot, 0.8 and 1.1 V (project rows) | code 0 at most 40 ns, code 63 at least 300 ns | 32.8 ns and 336 ns worst (`t2`) | met, schematic |
+| model efficiency against the transistors at tt (model_agreement) | at most 3 points | +1.30 points: 77.6% against 76.3% (`model`) | met, model and extracted core |
+| outputs unknown after reset (logic_reset) | 0 | 0 (`reset`) | met, RTL |
+| the search logic through the OpenROAD flow (flow_violations, flow_setup_slack, flow_hold_slack) | 0, at least 0 ns | 0 violations, 2.66 ns setup, 0.14 ns hold (`flow`) | met, routed |
+| t2 span at ss_cold and ff_hot, 0.8 and 1.1 V (project rows) | code 0 at most 40 ns, code 63 at least 300 ns | 37.7 ns and 354 ns worst (`t2`) | met, schematic |
+| largest step between adjacent t2 codes (project row t2_step_ratio) | at most 1.2 | 1.078 worst (`t2`) | met, schematic |
 | code after VCTL ramps and a brown-out (project row cold_code) | code 0 | 0 at every corner (`cold`) | met, schematic |
-| P0's gate in every start-up cycle (project row pump_gate) | no missed cycle | none at any corner (`pump`) | met, schematic |
-| body-diode time and LX above VOUT in the held cycles (project rows diode_time_held, lx_peak_held) | at most 2 ns, at most 0.4 V | 0 ns at every corner, 0.25 V worst at ss_cold (`main`) | met, schematic |
-| lowest LX at code 0 and 1.1 V (project row lx_low_code0) | at least -0.3 V | -0.427 V at tt, -0.337 V at ff_hot; ss_cold stops (`lx0`) | open |
-| net power into C_DD with the control on VOUT (stretch row net_power) | above 0 | 0.78 nW at tt, 48.7%, from cold (`net`, CI-time run on commit 0d7b4ca) | met, schematic |
-| drawn core: mb_lshift, mb_doubler, mb_highside | DRC clean, LVS match | clean and matched (`make core`) | met, drawn |
-| tracking, model, logic and flow rows | see `signoff/pending` | | open |
+| P0's gate in every start-up cycle (project row pump_gate) | no missed cycle | none at any corner (`pump`) | met, extracted core |
+| body-diode time and LX above VOUT in the held cycles (project rows diode_time_held, lx_peak_held) | at most 2 ns, at most 0.4 V | 0 ns at every corner, 0.19 V worst at ss_cold (`main`) | met, extracted core |
+| lowest LX at code 0 and 1.1 V (project row lx_low_code0) | at least -0.3 V | -0.098 V at tt, -0.223 V at ss_cold, -0.050 V at ff_hot (`lx0`) | met, extracted core |
+| lowest LX in the held cycles (project row lx_low_held) | at least -0.3 V | -0.124 V at tt, -0.039 V at ff_hot, -0.490 V at ss_cold (`main`) | open |
+| net power into C_DD with the control on VOUT (stretch row net_power) | above 0 | 0.85 nW at tt, 53.2%, from cold (`net`) | met, extracted core |
+| drawn core: mb_lshift, mb_doubler, mb_highside | DRC clean, LVS match, LX step at P0's turn-off within 25 mV | clean and matched, -22 to +22 mV (`make core`) | met, drawn |
+| tracking and the logic bench | see `signoff/pending` | | open |
 
-Each figure but net's is from the CI-time run of `signoff run` on commit 43a0e8d (the run on
-commit 0d7b4ca, which changed only the net bench, gave the same figures), on the schematic netlists,
-which include junction areas and estimated wire loads; the drawn blocks' rows and the DRC and LVS
-results are from `make core` in the same run. The whole-converter benches run the search logic
-as its RTL synthesised to XSPICE digital gates, and every other block on transistors. The drawn
-blocks' own rows run on their extracted netlists (`signoff/mb_*.toml`).
+The figures come from a CI-time run of `.ci/run` on commit f410036 (54 minutes, 336 core-minutes,
+with other simulations beside it), and control power and the model's agreement from `signoff
+sim` runs of their benches on the commits that set them up, as the design notes record. "Extracted core"
+means that P0, its driver, the level shifter and the doubler are simulated from their drawn
+layout, extracted by Magic with the parallel fingers merged, and every other block from its
+schematic with junction areas and estimated wire loads. The whole-converter benches run the
+search logic as its RTL synthesised to XSPICE digital gates; ctrl keeps the standard cells.
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
 
