@@ -379,28 +379,44 @@ tolerances for such a stop.
 
 ## Runs that still stop
 
-These stops are not mended yet (each row they leave without a figure is in `signoff/pending`):
+These stops were seen in the CI-time run on commit f410036, with the consistent start and the
+blocks of this round (each row they leave without a figure is in `signoff/pending`):
 
-- eff at ss_cold stops about 4 ms after the supply ramp, where the power-on reset releases, at
-  either tolerance; eff at ff_hot stops at its initial time point at either tolerance since the
-  substrate PNP lost its base-resistance knee, where it had given 51.5% after a rerun.
-- Four of eff's six tt runs stop at the default tolerances, on a clock edge, at SEARCH's rise or
-  in the supply ramp, and give their figures only on the rerun at the tight ones.
-- zcs at ss_cold and in samples 1, 2, 3 and 5 stops in one of its two searches (CI-time run of
-  this round). For a while in this round zcs reran such a search at the tight tolerances. The
-  one rerun that finished (ss_cold, from code 63) stopped as well, and with eff's reruns ahead
-  of them the others were heading the CI run past 110 minutes, against its limit of 120, so they
-  were stopped and zcs runs each search once again.
-- lx0 at ss_cold stops 0.1 us into its run, with trouble named at the substrate PNP (see
-  'Inconsistent start'). net at tt stopped on the rising clock edge of cycle 13 in the same way;
-  at `abstol=1e-13 vntol=1e-6 chgtol=1e-16` it ran its 20 cycles: 0.777 nW into C_DD, 48.7%,
-  code 24 (scratch run of the last landing's decks with only that option changed, 115.6 s of CPU
-  a cycle on a loaded machine), so the net bench now runs at those tolerances. The CI-time run of
-  commit 0d7b4ca gave the same figures at 79.2 s a cycle, about what the default tolerances had
-  taken up to the stop.
-- The hold deck stopped at every corner in that run: it set two nodes of an older sequencer with
-  `.ic`, which ngspice refuses. They are gone from its list, and a unit test now checks that
-  every node it sets exists.
+- eff at ff_hot stopped at 46 µs, at ss_cold at 0.392 s and sample 3 at 0.704 s at the default
+  tolerances, and each gave its figure on the rerun at the tight ones. The other six eff runs
+  ran at the default tolerances.
+- ctrl at tt stopped at 0.548 s, the rising clock edge of cycle 8, with trouble named at the
+  substrate PNP. At `abstol=1e-13 vntol=1e-6 chgtol=1e-16`, as net uses, it ran its ten cycles
+  (0.406 nW, 157.5 s of CPU a cycle, scratch run of commit d7fdcfe), so ctrl now runs at those.
+- track at tt stopped at 0.782 s with trouble named at the substrate PNP.
+- zcs: in that run the window that loads code 63 ended at 6.4 ms in a stretch of long steps,
+  and three of the five samples stopped there or at the first clock edge; the window now has
+  breakpoints after each edge (see 'Latches that close on SEARCH' for why the window moved).
+  The hold deck's new case stopped at ff_hot in that run.
+
+The stops that the earlier rounds listed here (eff at its first time point at ff_hot and at the
+power-on release at ss_cold, lx0 at ss_cold on its first step, zcs at ss_cold) are gone with
+the consistent start.
+
+## CPU time of each bench
+
+Simulator CPU time in the CI-time run on commit f410036, from the `cpu_seconds` line that every
+converter deck writes; the block benches write none and took a few minutes together. The machine
+ran other simulations beside it, so the figures are upper bounds.
+
+| bench | runs | CPU minutes | note |
+|---|---|---|---|
+| zcs | 8 | 104 | several runs stopped early in that run |
+| eff | 8 | 84 | three reruns at the tight tolerances |
+| main | 3 | 41 | 30 s a cycle at tt and ff_hot, 61 s at ss_cold with the 0 °C breakpoints |
+| lx0 | 3 | 20 | |
+| net | 1 | 17 | tight tolerances |
+| ctrl | 1 | 12 | stopped; 26 minutes at the tight tolerances |
+| track | 1 | 6 | stopped |
+| model | 1 | about 18 | scratch run, not in that CI run |
+
+The whole of `.ci/run` took 54 minutes and 336 core-minutes, where the last landing's took 64
+minutes and 496 core-minutes.
 
 ## Leak bench read the selector too
 
