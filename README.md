@@ -30,7 +30,7 @@ current.
 | efficiency under mismatch (efficiency_mismatch) | at least 40% | 75.0 to 77.9% over the five samples at tt (`eff`) | met, extracted core |
 | main function at typical (main_typ): efficiency over the last 5 of 20 cycles from cold, search acting | at least 40% | 78.9% at tt (`main`) | met, extracted core |
 | main function at every corner (main_corners): power into C_DD | above 0 | 1.26 nW at tt, 0.96 nW at ss_cold, 0.62 nW at ff_hot (`main`) | met, extracted core |
-| current at P0 turn-off from the ninth cycle after SEARCH rises (zcs_current) | at most 15% of the peak | @ZCS@ | open |
+| current at P0 turn-off from the ninth cycle after SEARCH rises (zcs_current) | at most 15% of the peak | 4.2% at tt, 12.6% at ff_hot, 12.1% at ss_cold from code 0 (`zcs`, scratch runs); the ff_hot run ends in a hold-deck stop | open |
 | latched code bits that change in the 50 cycles after SEARCH falls (zcs_hold) | 0 | see `signoff/pending` | open |
 | control power, SEARCH low, 0.9 V, 27 °C, standard-cell search logic on transistors | at most 1.5 nW | 0.41 nW at tt (`ctrl`, at the tight tolerances) | met, extracted core |
 | P0 leakage ratio, super cut-off over gate at VDD, 1.1 V, 60 °C, VPUMP from the doubler | at most 0.1 | 0.055 worst, at ss_cold (0.017 at tt, `leak`) | met, extracted |
