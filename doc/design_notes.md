@@ -1271,3 +1271,15 @@ rhigh, about 450 Ω from LX to VIN) went back in. lx0 gave −0.098 V at tt, −
 −0.050 V at ff_hot, where the 2 kΩ damper had left −0.43, −0.50 and −0.34 V, and main at tt held
 its lowest LX in the held cycles at −0.124 V (−0.38 V before), at 78.9% (scratch runs with the
 blocks of this round). The held cycles now have their own project row, lx_low_held, at −0.3 V.
+
+## Search results with the gate charge cancel
+
+With the cancel, the regraded t2 generator, the new header and the consistent start, the zcs
+bench's searches (scratch `signoff sim signoff/mainboost.toml zcs` of commit 981abc1) end within
+the 15% limit wherever they ran: 4.2% at tt (code 30 from both ends), 12.6% at ff_hot (codes 35
+and 37, 36.8% before) and 12.1% at ss_cold from code 0 (code 1), and 5.9% and 4.6% in mismatch
+samples 1 and 2. At ss_cold the search from code 0 walked down to code 1, which with the path's
+delays gives about the 105 ns that the point needs. The main bench at ss_cold held code 1 too,
+and its held cycles end with LX at −0.49 V, below the −0.3 V of lx_low_held, so the ring there
+still needs work. The row stays open, because the ff_hot run ends with the hold deck's
+clock-low case stopping in ngspice, and samples 3 and 4 stop in a search.
