@@ -1282,4 +1282,6 @@ samples 1 and 2. At ss_cold the search from code 0 walked down to code 1, which 
 delays gives about the 105 ns that the point needs. The main bench at ss_cold held code 1 too,
 and its held cycles end with LX at −0.49 V, below the −0.3 V of lx_low_held, so the ring there
 still needs work. The row stays open, because the ff_hot run ends with the hold deck's
-clock-low case stopping in ngspice, and samples 3 and 4 stop in a search.
+clock-low case stopping in ngspice, and samples 3 and 4 stop in a search. At ss_cold the window that loads code 63 (6 to
+6.4 ms) still ends before the power-on release, so that run starts its second search at code 0;
+the window must move later at 0 °C, where the release comes after 6 ms with this start.
