@@ -58,8 +58,7 @@ clx LX 0 5p
 * The 300 units are one device whose model currents and capacitances are 300 times a unit's and
 * whose resistances are a 300th (units), not m=300: ngspice puts gmin across the junctions of
 * each of the m copies, and 300 of them at the default 1e-12 S drew 0.8 nA from VOUT at tt, half
-* the harvest. The area factor does not serve either: at 300 units' area the model drew 40 nA
-* at ff, bcs, 60 C.
+* the harvest. The area factor leaks as the 600 um2 device does.
 xpnp 0 VOUT lx_emitter pnpMPA_rb a=2p p=6u ac=20p pc=18u units=300
 
 * The kit's pnpMPA (its HBT model library, subcircuit pnpMPA) with one change: the base

@@ -14,8 +14,8 @@ xdut LX VIN VOUT VCTL 0 CLK SEARCH T1_0 T1_1 T1_2 T1_3 VPUMP mainboost
 set num_threads=1
 set numdgt=12
 * The tighter tolerances carry the rising clock edge of cycle 8, where the default ones stopped
-* with trouble named at the substrate PNP once the header closed LEN on SEARCH and the damper
-* went to about 450 ohm (design notes, 'Runs that still stop'); net runs at the same ones.
+* with trouble named at the substrate PNP in the CI-time run of this round's blocks (design
+* notes, 'Runs that still stop'); net runs at the same ones. The stop's cause is not found.
 option method=gear reltol=1e-4 itl4=100 klu abstol=1e-13 vntol=1e-6 chgtol=1e-16
 save v(VCTL) i(vctl) v(VPUMP)
 tran 10u $&tstop 0 1m uic

@@ -28,10 +28,10 @@ def steady(start, level, count=50, step="2u"):
 
 
 # From code 0, the power-on reset's own, SEARCH rises before the first clock edge. For code 63 a
-# first SEARCH window loads it. The window falls 5 ms after the first clock edge, in the quiet
-# stretch of the first cycle and after the power-on release at every corner (about 4 ms after
-# the ramp at ss_cold and 0.9 V), because the latches take nothing while PORN is low and LEN
-# closes as SEARCH falls. SEARCH rises again a quarter period after the first edge, once the
+# first SEARCH window loads it. The latches take nothing while PORN is low, and LEN closes as
+# SEARCH falls, so the window must lie after the power-on release. It falls 5 ms after the first
+# clock edge, in the quiet stretch of the first cycle. That is after the release at tt and
+# ff_hot but not yet at ss_cold, where the run from 63 then fails its start-code check. SEARCH rises again a quarter period after the first edge, once the
 # header is off. The search logic powers up and down at the window's edges, where long steps
 # stopped the solver (three of five samples at tt), so each edge is followed by corners every
 # 2 us for 100 us, as the power-on aid gives the window of code 0.
