@@ -315,7 +315,7 @@ def run_transistors(directory, conditions):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise wf.WaveformError("the transistor run failed, see transistors/eff_command.log")
-    return printed(result.stdout, ("eff_pct", "t1_code", "code_held"))
+    return printed(result.stdout, ("eff_pct", "t1_code", "code_held", "cpu_s_per_cycle"))
 
 
 def block(name, title, body, conditions):
@@ -388,6 +388,7 @@ def main():
         "eff_model_pct": model["eff_pct"],
         "eff_transistor_pct": transistors["eff_pct"],
         "eff_err_pts": error,
+        "cpu_s_per_cycle": transistors["cpu_s_per_cycle"],
     })
     return 0
 
