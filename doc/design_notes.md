@@ -1285,3 +1285,22 @@ still needs work. The row stays open, because the ff_hot run ends with the hold 
 clock-low case stopping in ngspice, and samples 3 and 4 stop in a search. At ss_cold the window that loads code 63 (6 to
 6.4 ms) still ends before the power-on release, so that run starts its second search at code 0;
 the window must move later at 0 °C, where the release comes after 6 ms with this start.
+
+## Real-number model
+
+`model/mainboost.sv` runs one converter cycle per clock edge from block parameters: t1 from its
+16 codes, t2 from its 64 codes at 0.8 and 1.1 V interpolated in 1/VOUT, the peak current from C_IN
+ringing into L through RESR and N0, N0's turn-off energy taken from the inductor, P0's
+conduction with the current it leaves at turn-off (forward, into the body diode with half its
+charge lost to the substrate, or reverse, back through N0's diode), conduction, leakage and
+switch-node losses, and VIN's recovery through the electrode. The bench `model` takes the
+parameters from block decks at the corner (t1 and t2 at every code, N0 and P0 on-resistance,
+leakage and diode drop, VPUMP, N0's turn-off edge), runs the model with the RTL search in
+Verilator, runs the eff bench's transistors at the same point, and prints eff_err_pts. At tt:
+77.6% against 76.3%, +1.30 points (scratch `signoff sim` of commit 874c7d2; the model holds code
+32, the transistors 29, because the t2 tables time GO to DONE rather than P0's on-time). Control
+power and the substrate share are the budget table's, not simulated.
+
+The model's search first stayed in tracking mode, because RSTN was low from time 0 and the RTL's
+asynchronous reset never fired, as the tool notes warn for d_cosim; the harness now starts RSTN
+high and pulses it low.
