@@ -285,10 +285,11 @@ recorded figures, without simulation. These are the cases it raised, numbered as
      - LX rings below −0.3 V after every held cycle and at code 0, where N0's drain junction
        catches it.
      - Charge into the substrate every cycle.
-     - Not fixed: the damper of about 450 Ω that held lx0 above −0.3 V was taken out again when
-       other runs stopped on the old start, and has not been tried on the new one.
-     - Project row ``lx_low_code0`` (pending); the held-cycle figure ``lx_low_held_v`` of
-       ``main`` is printed.
+     - A damper of about 450 Ω, back with the consistent start: LX stays at −0.22 V or above
+       at code 0 at every corner, and at −0.12 V (tt) and −0.04 V (ff_hot) in the held cycles.
+       At ss_cold the held cycles still reach −0.49 V, where the search settles at code 1.
+     - Project rows ``lx_low_code0`` (bench ``lx0``) and ``lx_low_held`` (bench ``main``,
+       pending at ss_cold).
    * - 27
      - The held code keeps P0 on about 20 ns too long at 0.8 V, from the delays between LX's rise
        and P0's turn-off, which grow at the low supply.
