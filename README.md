@@ -30,9 +30,9 @@ current.
 | efficiency under mismatch (efficiency_mismatch) | at least 40% | 75.0 to 77.9% over the five samples at tt (`eff`) | met, extracted core |
 | main function at typical (main_typ): efficiency over the last 5 of 20 cycles from cold, search acting | at least 40% | 78.9% at tt (`main`) | met, extracted core |
 | main function at every corner (main_corners): power into C_DD | above 0 | 1.26 nW at tt, 0.96 nW at ss_cold, 0.62 nW at ff_hot (`main`) | met, extracted core |
-| current at P0 turn-off from the ninth cycle after SEARCH rises (zcs_current) | at most 15% of the peak | 4.2% at tt, 12.6% at ff_hot, 12.1% at ss_cold from code 0 (`zcs`, scratch runs); the ff_hot run ends in a hold-deck stop | open |
+| current at P0 turn-off from the ninth cycle after SEARCH rises (zcs_current) | at most 15% of the peak | 4.2% at tt, 12.6% at ff_hot (`zcs`); the ff_hot run ends in a hold-deck stop and ss_cold fails its start from code 63 | open |
 | latched code bits that change in the 50 cycles after SEARCH falls (zcs_hold) | 0 | see `signoff/pending` | open |
-| control power, SEARCH low, 0.9 V, 27 °C, standard-cell search logic on transistors | at most 1.5 nW | 0.41 nW at tt (`ctrl`, at the tight tolerances) | met, extracted core |
+| control power, SEARCH low, 0.9 V, 27 °C, standard-cell search logic on transistors | at most 1.5 nW | 0.41 nW at tt (`ctrl`) | met, extracted core |
 | P0 leakage ratio, super cut-off over gate at VDD, 1.1 V, 60 °C, VPUMP from the doubler | at most 0.1 | 0.055 worst, at ss_cold (0.017 at tt, `leak`) | met, extracted |
 | VPUMP start-up to 1.6 VDD at 0.8 V | at most 60 cycles | 3 cycles at every corner (`pump`) | met, schematic |
 | t1 drift over supply and temperature | at most 10% | 2.5% worst, at ss_cold, 0 °C, 0.8 V (`t1`) | met, schematic |
@@ -50,9 +50,8 @@ current.
 | drawn core: mb_lshift, mb_doubler, mb_highside | DRC clean, LVS match, LX step at P0's turn-off within 25 mV | clean and matched, -22 to +22 mV (`make core`) | met, drawn |
 | tracking and the logic bench | see `signoff/pending` | | open |
 
-The figures come from a CI-time run of `.ci/run` on commit f410036 (54 minutes, 336 core-minutes,
-with other simulations beside it), and control power and the model's agreement from `signoff
-sim` runs of their benches on the commits that set them up, as the design notes record. "Extracted core"
+The figures come from the CI-time run of `.ci/run` on commit 02b754c (a clean clone, 56 minutes,
+413 core-minutes, SIGNOFF OPEN). "Extracted core"
 means that P0, its driver, the level shifter and the doubler are simulated from their drawn
 layout, extracted by Magic with the parallel fingers merged, and every other block from its
 schematic with junction areas and estimated wire loads. The whole-converter benches run the

@@ -416,7 +416,10 @@ ran other simulations beside it, so the figures are upper bounds.
 | model | 1 | about 18 | scratch run, not in that CI run |
 
 The whole of `.ci/run` took 54 minutes and 336 core-minutes, where the last landing's took 64
-minutes and 496 core-minutes.
+minutes and 496 core-minutes. The run on commit 02b754c, with ctrl at the tight tolerances, the
+model bench and the zcs window's breakpoints, on a clean clone with nothing else running, took
+56 minutes and 413 core-minutes and ended SIGNOFF OPEN; the same stops as above remained, but
+for ctrl, which ran.
 
 ## Leak bench read the selector too
 
